@@ -1,0 +1,52 @@
+Benches
+=======
+
+Every bench simulates the whole macro at transistor level, with the kit's devices, junction areas and estimated wire loads. Each macro drives 1 pF on rst_n. VDDIO and vccd are fed through 10 ohm, and the straps through 1 kohm from VDDIO or ground. Unless a bench says otherwise it selects the VDDIO range and the default code 1000. The sign-off configuration signoff/maktrip.toml runs each bench at the corners of the locked limits and prints its figures as ``name = number``. The measurement code is in benches/*.py and is tested by tests/test_measure.py.
+
+Levels
+------
+
+rst_n is asserted when it is below 20 % of VDDIO and released when it is above 80 %. An edge of rst_n or of an inner logic node (rail_ok, the deglitched comparator output) is taken where it crosses half of VDDIO.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - function.errors
+     - Two macros, one a range, follow a VDDIO profile from 0 V through 1 V/us steps between 3.3, 2.4 and 3.6 V, a dip to 1.9 V, down to 0 V and then through holds of 200 us at 1.2, 1.6, 2.0 and 2.3 V, rising and falling, while vccd steps between 1.80 and 1.40 V and sits at 1.50 V during the holds. The record is sampled every 0.1 us. A sample is an error where rst_n must be asserted and is not, or must be released and is not. rst_n must be asserted once the watched rail has been below the lowest falling trip (2.58 V, 1.529 V) for 5 us, with VDDIO at 1.2 V or more. On the core range it must also be asserted once VDDIO has been below 2.0 V for 5 us. rst_n must be released once VDDIO has been at 2.39 V or more, and the watched rail above the highest rising trip (2.88 V, 1.731 V), for 50 us. Elsewhere either level is accepted. So the core-range macro must not reset while VDDIO steps between 2.4 and 3.6 V with vccd at 1.80 V.
+   * - trip_io.falling_v, trip_core.falling_v
+     - The watched rail where rst_n falls, on a 1 mV/us ramp down through the trip after a release. Printed once a run.
+   * - trip_io.rising_v, trip_core.rising_v
+     - The watched rail where the deglitched comparator output (rail_ok) rises, on the 1 mV/us ramp back up.
+   * - trip_io.hysteresis_mv, trip_core.hysteresis_mv
+     - rising_v less the watched rail where rail_ok fell on the way down. Both edges are read at rail_ok, because the release delay would add to a rising trip read at rst_n.
+   * - trim.code
+     - The code whose DC trip at 27 C, at the run's process, lies nearest 2.70 V (a tie goes to the lower code). The DC trip of a code is the VDDIO at which rail_ok falls on a falling DC sweep, first in 10 mV steps from 3.2 to 2.2 V and then in 0.5 mV steps within 20 mV of the first estimate.
+   * - trim.span_mv
+     - The falling trip of code 1111 less that of code 0000, each from a 1 mV/us ramp at 27 C that starts 30 mV above the code's DC trip and ends 30 mV below it. A ramp trip more than 30 mV from its DC trip fails the run.
+   * - trim.step_max_mv
+     - The largest difference between the ramp trips of neighbouring codes.
+   * - trim.falling_io_v, trim.falling_core_v
+     - The falling trip at rst_n with the chosen code at the run's temperature: VDDIO ramped at 1 mV/us within 80 mV of the code's DC trip, and vccd ramped at 1 mV/us from 1.70 to 1.50 V with VDDIO at the corner's supply.
+   * - glitch.low_ns
+     - The core range with the chosen code, vccd at 1.70 V, and VDDIO a 200 mV peak-to-peak, 20 MHz square wave with 1 ns edges between 3.2 and 3.4 V from 10 ohm, starting from the released state. The time rst_n spends below half of VDDIO during 10 us of ripple. A macro that never released counts the whole window.
+   * - brownout.assert_us
+     - After a power-up and release, VDDIO falls from 3.3 to 2.4 V at 1 V/us and holds. The time from VDDIO falling through 2.70 V to rst_n below 20 % of VDDIO.
+   * - brownout.hold_max_v
+     - The highest rst_n from 0.5 us after the assertion to the end of at least 50 us at 2.4 V.
+   * - powerup.early_max_v
+     - VDDIO rises from 0 to 3.3 V in 10 us. The highest rst_n from VDDIO reaching 1.2 V to 1 us before the release.
+   * - powerup.release_margin_us
+     - The release time less the later of VDDIO crossing 2.70 V and VREF last leaving 1 % of its final value (its value at 100 us).
+   * - powerup.release_us
+     - The release time less 10 us, the end of the ramp.
+   * - supply.idd_ua
+     - One macro a range, each on its own VDDIO source at the corner's supply, powered up in 10 us. The larger of the two mean VDDIO currents from 70 to 100 us, after release. divider_core's current comes from vccd and is not counted.
+   * - loop.phase_margin_deg
+     - The bandgap loop broken in the bench between the amplifier output and the mirror gates, with the real loads on both sides. The phase margin of the loop gain at its unity-gain frequency.
+   * - startup.settle_us
+     - Three macros: VDDIO ramps from 0 to the corner's supply in 1 us, in 1 ms, and dips to 0.5 V for 1 us. For each, the time from the end of the supply event to VREF's last exit from 1 % of its final value (at 1.2 ms), and the worst of the three.

@@ -1,0 +1,291 @@
+"""Bench measurement tests"""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+
+import brownout  # noqa: E402
+import function_check  # noqa: E402
+import glitch  # noqa: E402
+import measure  # noqa: E402
+import powerup  # noqa: E402
+import startup  # noqa: E402
+import supply  # noqa: E402
+import trimsearch  # noqa: E402
+import trip  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write_table(path, columns, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + columns) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def step_signal(time, edges, high, low=0.0):
+    """A logic signal that starts low and toggles at each edge time, with 10 ns edges."""
+    level = np.full_like(time, low)
+    state = False
+    for edge in edges:
+        state = not state
+        ramp = np.clip((time - edge) / 10e-9, 0, 1)
+        level = np.where(time >= edge, low + (high - low) * (ramp if state else 1 - ramp), level)
+    return level
+
+
+# reading ngspice output
+
+def test_read_table_rejects_a_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no ngspice output"):
+        measure.read_table(str(tmp_path / "absent.txt"), ["v(a)"])
+
+
+def test_read_table_rejects_garbled_output():
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_table(os.path.join(CASES, "garbled_wrdata.txt"), ["v(vddio)", "v(rst_n)"])
+
+
+def test_read_table_rejects_a_missing_column(tmp_path):
+    path = tmp_path / "short.txt"
+    write_table(path, ["v(a)"], [[0, 1], [1, 2], [2, 3]])
+    with pytest.raises(measure.MeasureError, match="no column v\\(b\\)"):
+        measure.read_table(str(path), ["v(b)"])
+
+
+def test_read_table_rejects_a_truncated_row(tmp_path):
+    path = tmp_path / "cut.txt"
+    with open(path, "w") as handle:
+        handle.write("time v(a)\n0 1\n1 2\n2\n")
+    with pytest.raises(measure.MeasureError, match="fields"):
+        measure.read_table(str(path), ["v(a)"])
+
+
+# crossings and windows
+
+def test_crossing_of_a_known_ramp_and_its_edge():
+    time = np.linspace(0, 10e-6, 1001)
+    signal = 3.0 - 0.2e6 * time
+    assert measure.first_crossing(time, signal, 2.0, "fall") == pytest.approx(5e-6, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing(time, signal, 2.0, "rise")
+
+
+def test_time_below_a_known_pulse():
+    time = np.linspace(0, 1e-6, 10001)
+    signal = np.where((time > 0.3e-6) & (time < 0.33e-6), 0.0, 3.3)
+    assert measure.time_below(time, signal, 1.65, 0.1e-6, 0.9e-6) == pytest.approx(30e-9, abs=0.3e-9)
+
+
+def test_last_outside_of_a_known_settling():
+    time = np.linspace(0, 100e-6, 100001)
+    signal = 0.75 * (1 - np.exp(-time / 5e-6))
+    # 1 % is reached after 5 us * ln(100)
+    assert measure.last_outside(time, signal, 0.75, 0.01) == pytest.approx(5e-6 * np.log(100), rel=1e-3)
+
+
+def test_last_outside_fails_when_the_signal_never_settles():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(measure.MeasureError, match="ends outside"):
+        measure.last_outside(time, np.linspace(0, 1, 11), 0.5, 0.01)
+
+
+# codes
+
+def test_nearest_code_in_both_orders():
+    trips = {code: 2.5327 + 0.02165 * code for code in range(16)}
+    assert measure.nearest_code(trips, 2.70) == 8
+    assert measure.nearest_code(dict(reversed(list(trips.items()))), 2.70) == 8
+    assert measure.nearest_code(trips, 2.69) == 7
+    assert measure.nearest_code(dict(reversed(list(trips.items()))), 2.69) == 7
+
+
+def test_nearest_code_tie_goes_low_in_both_orders():
+    assert measure.nearest_code({3: 2.69, 4: 2.71}, 2.70) == 3
+    assert measure.nearest_code({4: 2.71, 3: 2.69}, 2.70) == 3
+
+
+def test_trim_steps_of_unequal_steps():
+    trips = {0: 2.5, 1: 2.52, 2: 2.545, 3: 2.56}
+    span, largest, steps = measure.trim_steps(trips)
+    assert span == pytest.approx(0.06)
+    assert largest == pytest.approx(0.025)
+    assert measure.trim_steps(dict(reversed(list(trips.items()))))[1] == pytest.approx(0.025)
+
+
+def test_trim_steps_rejects_a_gap():
+    with pytest.raises(measure.MeasureError):
+        measure.trim_steps({0: 2.5, 2: 2.55})
+
+
+def test_dc_trip_on_a_falling_sweep():
+    supply = np.arange(3.2, 2.2, -0.01)
+    ok = np.where(supply > 2.7123, supply, 0.0)
+    table = {"v(vddio)": supply, "v(xdut.rail_ok)": ok}
+    assert trimsearch.dc_trip(table) == pytest.approx(2.7123, abs=0.006)
+
+
+def test_dc_trip_fails_without_a_fall():
+    supply = np.arange(3.2, 2.2, -0.01)
+    with pytest.raises(measure.MeasureError):
+        trimsearch.dc_trip({"v(vddio)": supply, "v(xdut.rail_ok)": supply})
+
+
+def test_ramp_trip_needs_a_released_start():
+    time = np.linspace(0, 60e-6, 601)
+    supply = np.full_like(time, 2.7)
+    table = {"scale": time, "v(vddio)": supply, "v(rst_n)": np.zeros_like(time)}
+    with pytest.raises(measure.MeasureError, match="not released"):
+        trimsearch.ramp_trip(table, "code 1000")
+
+
+# bench figures on synthetic records
+
+def trip_record():
+    time = np.linspace(0, 720e-6, 72001)
+    rail = np.interp(time, [0, 10e-6, 60e-6, 70e-6, 370e-6, 720e-6], [0, 2.95, 2.95, 2.85, 2.55, 2.90])
+    t_release = 40e-6
+    t_ok_fall = 70e-6 + (2.85 - 2.701) / 1e3
+    t_reset_fall = 70e-6 + (2.85 - 2.6985) / 1e3
+    t_ok_rise = 370e-6 + (2.741 - 2.55) / 1e3
+    ok = step_signal(time, [30e-6, t_ok_fall, t_ok_rise], 1.0) * rail
+    reset = step_signal(time, [t_release, t_reset_fall], 1.0) * rail
+    return {"scale": time, "v(vddio)": rail, "v(vccd)": np.full_like(time, 1.8), "v(rst_n)": reset,
+            "v(xdut.rail_ok)": ok}
+
+
+def test_trip_figures_of_a_known_record():
+    figures = trip.trip_figures(trip_record(), "v(vddio)")
+    assert figures["falling_v"] == pytest.approx(2.6985, abs=2e-4)
+    assert figures["rising_v"] == pytest.approx(2.741, abs=2e-4)
+    assert figures["hysteresis_mv"] == pytest.approx(40.0, abs=0.3)
+
+
+def test_brownout_figures_of_a_known_record():
+    time = np.linspace(0, 130e-6, 130001)
+    rail = np.interp(time, [0, 10e-6, 70e-6, 70.9e-6, 130e-6], [0, 3.3, 3.3, 2.4, 2.4])
+    crossed = 70e-6 + 0.6e-6
+    reset = step_signal(time, [40e-6, crossed + 2.0e-6], 1.0) * rail
+    figures = brownout.brownout_figures({"scale": time, "v(vddio)": rail, "v(rst_n)": reset})
+    assert figures["assert_us"] == pytest.approx(2.0, abs=0.02)
+    assert figures["hold_max_v"] < 0.01
+
+
+def test_brownout_fails_without_a_release():
+    time = np.linspace(0, 130e-6, 1301)
+    rail = np.interp(time, [0, 10e-6, 70e-6, 70.9e-6, 130e-6], [0, 3.3, 3.3, 2.4, 2.4])
+    with pytest.raises(measure.MeasureError, match="not released"):
+        brownout.brownout_figures({"scale": time, "v(vddio)": rail, "v(rst_n)": np.zeros_like(time)})
+
+
+def test_powerup_figures_of_a_known_record():
+    time = np.linspace(0, 100e-6, 100001)
+    rail = np.interp(time, [0, 10e-6, 100e-6], [0, 3.3, 3.3])
+    vref = 0.75 * (1 - np.exp(-np.clip(time - 5e-6, 0, None) / 2e-6))
+    reset = step_signal(time, [35e-6], 1.0) * rail + 0.1 * (time < 20e-6)
+    figures = powerup.powerup_figures({"scale": time, "v(vddio)": rail, "v(rst_n)": reset, "v(xdut.vref)": vref})
+    assert figures["release_us"] == pytest.approx(25.0, abs=0.01)
+    # VDDIO crosses 2.70 V at 8.18 us, VREF settles at 5 + 2 ln 100 = 14.2 us
+    assert figures["release_margin_us"] == pytest.approx(35 - (5 + 2 * np.log(100)), abs=0.02)
+    assert figures["early_max_v"] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_supply_picks_the_larger_range_in_both_orders():
+    time = np.linspace(0, 100e-6, 1001)
+    ones = np.full_like(time, 3.3)
+    for io, core in ((12e-6, 14e-6), (14e-6, 12e-6)):
+        table = {"scale": time, "v(vddio_io)": ones, "v(vddio_core)": ones, "v(rstio)": ones,
+                 "v(rstcore)": ones, "i(vsupio)": np.full_like(time, -io), "i(vsupcore)": np.full_like(time, -core)}
+        assert supply.supply_figures(table)["idd_ua"] == pytest.approx(14.0)
+
+
+def test_startup_picks_the_worst_event_in_both_orders():
+    time = np.linspace(0, 1200e-6, 120001)
+    slow = 0.75 * (1 - np.exp(-np.clip(time - 1001e-6, 0, None) / 3e-6)) + 0.5 * (time < 1001e-6)
+    fast = 0.75 * (1 - np.exp(-np.clip(time - 2e-6, 0, None) / 1e-6))
+    dip = np.where(time < 101.2e-6, 0.75, 0.75 * (1 - np.exp(-np.clip(time - 101.2e-6, 0, None) / 2e-6)))
+    table = {"scale": time, "v(xfast.vref)": fast, "v(xslow.vref)": slow, "v(xdip.vref)": dip}
+    figures = startup.startup_figures(table)
+    assert figures["settle_us"] == pytest.approx(3 * np.log(100), abs=0.05)
+    table["v(xfast.vref)"], table["v(xslow.vref)"] = slow, fast
+    startup.EVENTS["fast"], startup.EVENTS["slow"] = 1001e-6, 2e-6
+    try:
+        assert startup.startup_figures(table)["settle_us"] == pytest.approx(3 * np.log(100), abs=0.05)
+    finally:
+        startup.EVENTS["fast"], startup.EVENTS["slow"] = 2e-6, 1001e-6
+
+
+def test_glitch_counts_a_known_low_pulse():
+    time = np.linspace(0, 12e-6, 120001)
+    rail = np.full_like(time, 3.3)
+    reset = np.where((time > 5e-6) & (time < 5.04e-6), 0.0, 3.3)
+    assert glitch.low_time({"scale": time, "v(vddio)": rail, "v(rst_n)": reset}) == pytest.approx(40e-9, abs=0.2e-9)
+
+
+def test_glitch_counts_the_whole_window_without_a_release():
+    time = np.linspace(0, 12e-6, 1201)
+    table = {"scale": time, "v(vddio)": np.full_like(time, 3.3), "v(rst_n)": np.zeros_like(time)}
+    assert glitch.low_time(table) == pytest.approx(10e-6)
+
+
+# function checker
+
+def function_record(stuck_high=False):
+    time = np.linspace(0, 300e-6, 30001)
+    rail = np.interp(time, [0, 3.3e-6, 150e-6, 150.9e-6, 300e-6], [0, 3.3, 3.3, 2.4, 2.4])
+    vccd = np.full_like(time, 1.8)
+    io = step_signal(time, [40e-6, 151e-6], 1.0) * rail
+    core = step_signal(time, [40e-6], 1.0) * rail
+    if stuck_high:
+        io = rail.copy()
+    return {"scale": time, "v(vddio)": rail, "v(vccd)": vccd, "v(rstio)": io, "v(rstcore)": core}
+
+
+def test_function_checker_passes_a_right_record():
+    table = function_record()
+    assert function_check.count_errors(table, "io")[0] == 0
+
+
+def test_function_checker_counts_a_stuck_reset():
+    table = function_record(stuck_high=True)
+    errors, low_time, _ = function_check.count_errors(table, "io")
+    # rst_n must be low from 5 us after VDDIO first drops under 2.58 V, and while VDDIO sits over 1.2 V
+    # below 2.58 V on the way up, so every such sample is wrong
+    assert errors == pytest.approx(low_time / function_check.STEP, abs=1)
+    assert errors > 1000
+
+
+def test_function_checker_refuses_a_profile_that_checks_nothing():
+    table = function_record()
+    with pytest.raises(measure.MeasureError, match="never checks"):
+        function_check.count_errors(table, "core")
+
+
+# loop gain
+
+def test_loop_margin_of_a_two_pole_loop():
+    import loop
+    frequency = np.logspace(-2, 9, 2000)
+    s = 2j * np.pi * frequency
+    # 80 dB, poles at 10 Hz and 1 MHz: unity near 100 kHz, about 84 degrees of margin
+    gain = 1e4 / ((1 + s / (2 * np.pi * 10)) * (1 + s / (2 * np.pi * 1e6)))
+    table = {"scale": frequency, "gain": np.abs(gain), "phase": np.degrees(np.unwrap(np.angle(gain)))}
+    figures = loop.loop_figures(table)
+    assert figures["dc_gain_db"] == pytest.approx(80.0, abs=0.01)
+    unity = figures["unity_khz"] * 1e3
+    expected = 180 + np.degrees(-np.arctan(unity / 10) - np.arctan(unity / 1e6))
+    assert figures["phase_margin_deg"] == pytest.approx(expected, abs=0.2)
+    assert 80 < figures["phase_margin_deg"] < 90
+
+
+def test_loop_refuses_positive_feedback():
+    import loop
+    frequency = np.logspace(0, 9, 200)
+    table = {"scale": frequency, "gain": np.full_like(frequency, 100.0), "phase": np.full_like(frequency, 180.0)}
+    with pytest.raises(measure.MeasureError, match="not negative"):
+        loop.loop_figures(table)
