@@ -1,0 +1,53 @@
+* Release delay timer
+.subckt release_timer vddio vss pbias good rail_ok done
+
+* enable gate
+xpen1 enable_n good vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpen2 enable_n rail_ok vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnen1 enable_n good enable_stack vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnen2 enable_stack rail_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* charge current, about 0.12 uA
+* W/L 0.025 of the 0.2 reference; the threshold leg has the same geometry so the ratio tracks
+xpchg ramp pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* timing capacitor, 5 x 1.01 pF
+xcap1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=23 l=22
+xcap2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=23 l=22
+xcap3 ramp vss sky130_fd_pr__cap_mim_m3_1 w=23 l=22
+xcap4 ramp vss sky130_fd_pr__cap_mim_m3_1 w=23 l=22
+xcap5 ramp vss sky130_fd_pr__cap_mim_m3_1 w=23 l=22
+
+* discharge switch
+* W 2 empties 4 pF from 3.6 V in tens of ns
+xndis ramp enable_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* threshold, the charge current into 4.8 Mohm
+* The delay is R C, so the pbias current cancels to first order.
+xpthr threshold pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xrthr1 threshold thr1 vss sky130_fd_pr__res_high_po_0p35 l=1200
+xrthr2 thr1 thr2 vss sky130_fd_pr__res_high_po_0p35 l=1200
+xrthr3 thr2 thr3 vss sky130_fd_pr__res_high_po_0p35 l=1200
+xrthr4 thr3 vss vss sky130_fd_pr__res_high_po_0p35 l=1200
+
+* comparator tail, about 0.06 uA from two stacked W/L 0.025 devices
+xptail1 tail_mid pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xptail2 tail pbias tail_mid vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* input pair, wells on the tail
+xpin1 mirror ramp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpin2 stage1 threshold tail tail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnmir1 mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnmir2 stage1 mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* second stage, about 0.06 uA load so it draws no crowbar current on the slow ramp
+xpload1 load_mid pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xpload2 charged_n pbias load_mid vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnstage charged_n stage1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* output gate, done = not charged_n and not enable_n
+xpout1 done_stack charged_n vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpout2 done enable_n done_stack vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnout1 done charged_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnout2 done enable_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+.ends

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work, from the specification and the plan alone, and reviewed again later by reading. Each finding below was worked through as a concrete case. The table keeps the failing case, its severity, what was done and the test or run that covers it. A run named here is a bench of signoff/maktrip.toml, at the corners of the locked limits unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At -40 C with 1 mV of amplifier offset against start-up, the Banba cell stalls in its dead zone below half of its final current, where neither pnp conducts. A stalled cell gives VREF near 0.37 V, and the release path fed by the same current could release reset.
+     - Serious
+     - A built-in start direction in the core worth more than 6 mV at the amplifier input across the dead zone, a start-up held on until the mirror current passes 70 % of nominal, and a supply_good that requires a live core current.
+     - startup at every corner; the own row startup_cold_mismatch (30 samples at -40 C, typical corner)
+   * - DR2
+     - A PMOS-input amplifier cannot drive the mirror gates to VDDIO less V_SG at 3.3 V and above, so the loop does not regulate.
+     - Serious
+     - A two-stage amplifier, PMOS-input pair then an NMOS common-source stage with a PMOS load, whose output spans 0.3 V to VDDIO less 1.0 V.
+     - loop at 2.4 V slow and 3.6 V fast; VREF at every corner through trim
+   * - DR3
+     - Equal steps of 1/r_T give trim steps near 22.5 mV, over the 22 mV limit, because each step also lifts V_BE1.
+     - Serious
+     - The tap positions are solved from the whole cell equation for equal trip steps by cells/bandgap_core.py.
+     - trim_span and trim_step at 27 C at every corner
+   * - DR4
+     - A rising trip read at rst_n includes the release delay, so the hysteresis reads about 62 mV.
+     - Serious
+     - The rising trip and the hysteresis are read at the deglitched comparator output, and the falling trip at rst_n.
+     - hysteresis_io and hysteresis_core (doc/benches.rst gives the nodes)
+   * - DR5
+     - The untrimmed three-sigma budget came to 98 mV and 58 mV, over the limits once the systematic error is added.
+     - Serious
+     - Amplifier offset sigma at most 0.7 mV, 0.2 % per mirror device, and a budget of 89 mV and 53 mV that keeps 10 mV for the scatter of a 30-sample estimate.
+     - spread_io and spread_core
+   * - DR6
+     - Line regulation moves the core-range trip by up to 15 mV at 60 dB of loop gain, at the fast, hot corner at 3.6 V.
+     - Serious
+     - At least 70 dB of loop gain at every corner, and 5 mV of line regulation in both trimmed budgets.
+     - trip_core_trimmed at slow_cold (2.4 V) and fast_hot (3.6 V) at -40, 27 and 125 C; loop prints dc_gain_db
+   * - DR7
+     - A compensation capacitor returned to ground cuts the mirrors off while VDDIO steps from 3.3 to 2.4 V at 1 V/us, and the core-range macro resets although vccd never moved.
+     - Serious
+     - The compensation capacitor and every bias-line filter capacitor return to VDDIO.
+     - function (the core-range macro must stay released through the VDDIO steps); ripple_immunity
+   * - DR8
+     - With code 1000 at 2.70 V the trim reached only 151 mV upward.
+     - Minor
+     - 2.70 V lies midway between codes 0111 and 1000.
+     - trim_span; trim prints the DC trip of every code in its log
+   * - DR9
+     - The release timer could fire before the reference settles at the fast corner.
+     - Minor
+     - The timer starts only once supply_good holds, and its delay is 16 to 40 us.
+     - powerup_qualified at every corner
+   * - DR10
+     - Trimming a constant error with a PTAT correction leaves E(1 - T/300 K), so the drift budget was optimistic.
+     - Minor
+     - The curvature vertex is placed near 45 C. The trimmed-drift stretch row is expected to stay unmet unless the amplifier offset falls to about 0.4 mV.
+     - the model's drift figure (the model is not built yet)
+   * - DR11
+     - The CI time estimate was low.
+     - Minor
+     - The code is chosen by DC sweep at every run, and the 16 code ramps run only at 27 C within 30 mV of each DC trip.
+     - the wall time that .ci/run prints
+   * - DR12
+     - The supply budget left out the low-supply pull-up of reset_logic.
+     - Minor
+     - 1.0 uA budgeted, 11.7 uA in all.
+     - supply_current
+   * - DR13
+     - Open straps leave nodes floating.
+     - Minor
+     - range and trim must be driven, as the datasheet's pin table says. No pull-downs are fitted.
+     - the pin table in README.md
+   * - DR14
+     - Slow corner, -40 C: VDDIO rises slowly and sits at 1.6 V. The mirrors get far less than their design overdrive, VREF is about 0.27 V, and the comparator reports a good rail, so only supply_good holds reset. No bench dwelt there, and the fastest release delay hides the case on the power-up ramp.
+     - Serious
+     - The function profile holds VDDIO for 200 us at 1.2, 1.6, 2.0 and 2.3 V, rising and falling, with vccd at 1.50 V, and requires rst_n asserted throughout on both macros. supply_good reads the bandgap current against a reference of its own.
+     - function and function_typical
