@@ -32,6 +32,12 @@ Q2_UNITS = 8
 VREF_MID = 0.750        # VREF at code 7.5, 2.70 V trip on the VDDIO range
 TAP_RATIO = 0.2778      # divider_io ratio
 TRIP_STEP = 21.65e-3    # trip step a code
+
+# Corrections fitted to the simulated cell at tt, 27 C, 3.3 V (benches/blocks/bandgap_codes.sp).
+# The mirror's drain-voltage error and the amplifier's systematic offset are missing from the
+# model above, so the cell reads 0.37 mV low at code 7.5 and its step is 0.34 % short.
+R3_FIT = 1.000368
+STEP_FIT = 1.0034
 R3_SEGMENTS = 8
 CODES = 16
 
@@ -73,7 +79,7 @@ def branch_current(r_tap, r_string):
 
 
 def solve_taps():
-    step = TRIP_STEP * TAP_RATIO
+    step = TRIP_STEP * TAP_RATIO * STEP_FIT
     r_string = R_MID * 1.15
     for _ in range(20):
         current_mid = branch_current(R_MID, r_string)
@@ -145,9 +151,10 @@ def netlist(taps, r3, current_mid):
 
 def main():
     print("bandgap_core.py: solving taps")
-    taps, r3, current_mid = solve_taps()
+    taps, r3_model, current_mid = solve_taps()
     for code, r_tap in enumerate(taps):
-        print(f"  code {code:2d}  r_T {r_tap / 1e3:9.4f} kOhm  VREF {r3 * branch_current(r_tap, taps[0] + R_TOP):.5f} V")
+        print(f"  code {code:2d}  r_T {r_tap / 1e3:9.4f} kOhm  VREF {r3_model * branch_current(r_tap, taps[0] + R_TOP):.5f} V")
+    r3 = r3_model * R3_FIT
     print(f"  R3 {r3 / 1e6:.5f} MOhm, I {current_mid * 1e6:.4f} uA")
     target = pathlib.Path(__file__).with_name("bandgap_core.spice")
     target.write_text(netlist(taps, r3, current_mid))

@@ -6,16 +6,16 @@ xrip rangeb range vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=
 xrin rangeb range vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * select the tap
-* L 1 um keeps the off switch leakage into the 600 kOhm tap negligible at 125 C
-xmio tap_io rangeb inp vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmcore tap_core range inp vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* W/L 0.25 keeps the off switch leakage into the idle tap small at 125 C, where the
+* idle tap may sit at 0 V with vccd absent. The on resistance only sees a gate load.
+xmio tap_io rangeb inp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmcore tap_core range inp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
-* tail, one bandgap branch current
-* W/L 0.2 copies the 1 uA branch from pbias
+* tail, W/L 0.2 copies the 1 uA branch
 xtail cs pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * input pair, wells on the common source for headroom at 0.75 V
-* 200 um2 a side for 1.2 mV offset sigma, W/L 8 keeps the pair in weak inversion
+* 200 um2 a side sets most of the offset, W/L 8 keeps the pair near weak inversion
 xin1a d1 inp cs cs sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xin1b d1 inp cs cs sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xin1c d1 inp cs cs sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 as=2.9 ad=2.9 ps=20.58 pd=20.58
@@ -25,19 +25,42 @@ xin2b o1 vref cs cs sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 as=2.9 ad=2.9 ps=20.58
 xin2c o1 vref cs cs sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xin2d o1 vref cs cs sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-* mirror load, two devices in series a side
-* W/L 0.05 at 40 um total length keeps the load offset near a quarter of the pair's
-xld1a d1 d1 m1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xld1b m1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xld2a o1 d1 m2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xld2b m2 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* mirror load
+* W/L 0.05 in strong inversion keeps the load offset near a third of the pair's.
+* The gate area is kept small because the mirror pole sits on the signal path.
+xld1 d1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xld2 o1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* second stage
-* W/L 0.1 draws 0.5 uA, and the small NMOS at the load current density keeps o1 light
-xs2p o2 pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xs2n o2 o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=10 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* gain limit, a diode on each side
+* A W/L of 0.031 takes about 40 % of the branch current and holds the first stage
+* gain near 9, so o1 follows a slow ramp instead of lagging it by microseconds.
+xlim1a d1 d1 lim1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6.7 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xlim1b lim1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6.7 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xlim2a o1 o1 lim2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6.7 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xlim2b lim2 o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6.7 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
-* output inverter
-xop above o2 vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xon above o2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* second stage into the summing node
+* W/L 0.1 draws 0.5 uA. The NMOS width is set in simulation so that its current
+* density matches the first stage loads, which cancels the systematic offset.
+xs2p sum pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xs2n sum o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.9 l=10 as=0.261 ad=0.261 ps=2.38 pd=2.38
+
+* third stage, 0.125 uA load
+xs3p gate pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xs3n gate sum vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* clamp followers on the summing node
+* The followers hold sum within tens of mV of its switching level on either side,
+* so a slow ramp does not have to slew it from a rail. The source current is
+* limited to 0.125 uA because it flows whenever the tap is well above the trip.
+xfl feed pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xfn feed gate sum vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xfp vss gate sum sum sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* output buffer
+* The first inverter switches near 1.0 V, inside the follower dead band of gate.
+xb1p gateb gate vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xb1n gateb gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xb2p above gateb vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xb2n above gateb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends comparator

@@ -19,7 +19,7 @@ xcap4 ramp vss sky130_fd_pr__cap_mim_m3_1 w=23 l=22
 xcap5 ramp vss sky130_fd_pr__cap_mim_m3_1 w=23 l=22
 
 * discharge switch
-* W 2 empties 4 pF from 3.6 V in tens of ns
+* W 2 empties 5 pF from 3.6 V in tens of ns
 xndis ramp enable_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * threshold, the charge current into 4.8 Mohm

@@ -1,0 +1,44 @@
+* Bandgap amplifier and mirror
+.subckt bandgap_amp vddio vss ea tsel aout pbias eb vrefraw vref
+
+* mirror into the core and R3
+* Two 9.5/20 devices in series carry the 1.08 uA branch current while a W=2 L=10 copy at pbias
+* carries 1.0 uA. 380 um2 a device for 0.2 % matching.
+xm1a m1 pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=9.5 l=20 as=2.755 ad=2.755 ps=19.58 pd=19.58
+xm1b ea pbias m1 vddio sky130_fd_pr__pfet_g5v0d10v5 w=9.5 l=20 as=2.755 ad=2.755 ps=19.58 pd=19.58
+xm2a m2 pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=9.5 l=20 as=2.755 ad=2.755 ps=19.58 pd=19.58
+xm2b eb pbias m2 vddio sky130_fd_pr__pfet_g5v0d10v5 w=9.5 l=20 as=2.755 ad=2.755 ps=19.58 pd=19.58
+xm3a m3 pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=9.5 l=20 as=2.755 ad=2.755 ps=19.58 pd=19.58
+xm3b vrefraw pbias m3 vddio sky130_fd_pr__pfet_g5v0d10v5 w=9.5 l=20 as=2.755 ad=2.755 ps=19.58 pd=19.58
+
+* tail, 0.8 uA
+xtail cs pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=20 as=0.928 ad=0.928 ps=6.98 pd=6.98
+
+* input pair, wells on the common source
+* 700 um2 a side for 0.7 mV offset sigma. W/L 1.75 keeps the pair in weak inversion, which
+* saves the headroom that the 0.78 V input leaves at 2.4 V, ss, -40 C.
+* ea drives the diode side, so a rise of tsel above ea lifts aout and cuts the mirror current.
+xina d1 ea cs cs sky130_fd_pr__pfet_g5v0d10v5 w=35 l=20 as=10.15 ad=10.15 ps=70.58 pd=70.58
+xinb o1 tsel cs cs sky130_fd_pr__pfet_g5v0d10v5 w=35 l=20 as=10.15 ad=10.15 ps=70.58 pd=70.58
+
+* mirror load, two devices in series a side
+* W/L 0.075 puts the load in moderate inversion, so its offset stays near a third of the pair's
+xlda d1 d1 ld1 vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xldb ld1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xldc o1 d1 ld2 vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xldd ld2 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
+
+* second stage, 0.8 uA
+* The NMOS runs at the load's current density, which keeps the systematic offset small.
+xn2a aout o1 n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xn2b n2 o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xp2 aout pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=20 as=0.928 ad=0.928 ps=6.98 pd=6.98
+
+* Miller compensation with nulling resistor
+xrz aout cz vss sky130_fd_pr__res_high_po_0p35 l=300
+xcc cz o1 sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+
+* VREF filter
+xrf vrefraw vref vss sky130_fd_pr__res_high_po_0p35 l=400
+xcf vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+.ends bandgap_amp
