@@ -16,8 +16,8 @@ rtrim3 trim3 vddio 1k
 * bandgap leaves, with the probes in place of the aout to pbias wire
 xcore 0 ea eb vrefraw t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 bandgap_core
 xtrim vddio 0 trim0 trim1 trim2 trim3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tsel bandgap_trim
-xamp vddio 0 ea tsel aout pbias eb vrefraw vref bandgap_amp
-xstart vddio 0 pbias bandgap_startup
+xamp vddio 0 ea tsel aout pbias eb vrefraw vref o1 bandgap_amp
+xstart vddio 0 pbias vrefraw o1 bandgap_startup
 vprobe pbias aout dc 0 ac {vinj}
 iprobe 0 aout dc 0 ac {iinj}
 

@@ -2,8 +2,8 @@
 .subckt bandgap vddio vss trim0 trim1 trim2 trim3 vref pbias
 xcore vss ea eb vrefraw t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 bandgap_core
 xtrim vddio vss trim0 trim1 trim2 trim3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tsel bandgap_trim
-xamp vddio vss ea tsel pbias pbias eb vrefraw vref bandgap_amp
-xstart vddio vss pbias bandgap_startup
+xamp vddio vss ea tsel pbias pbias eb vrefraw vref o1 bandgap_amp
+xstart vddio vss pbias vrefraw o1 bandgap_startup
 
 * wire loads, dropped once the cell is drawn
 cw_ea ea vss 10f

@@ -1,5 +1,5 @@
 * Bandgap amplifier and mirror
-.subckt bandgap_amp vddio vss ea tsel aout pbias eb vrefraw vref
+.subckt bandgap_amp vddio vss ea tsel aout pbias eb vrefraw vref o1
 
 * mirror into the core and R3
 * Two 9.5/20 devices in series carry the 1.08 uA branch current while a W=2 L=10 copy at pbias

@@ -1,34 +1,54 @@
 * Bandgap start-up
-.subckt bandgap_startup vddio vss pbias
+.subckt bandgap_startup vddio vss pbias vrefraw o1
 
-* replica of the mirror at W/L 0.0125, about 60 nA
-xra r1 pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xrb sense pbias r1 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* bias the reference pnp from the mirror
+* Four W 0.5 L 20 in series copy about 1/40 of the mirror current, 35 nA at tt.
+* One unit at that current sits near V_BE1 less V_T ln 15.
+xl1 l1 pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xl2 l2 pbias l1 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xl3 l3 pbias l2 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xl4 vbe pbias l3 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xqr vss vss vbe sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* sense resistor, 11 MOhm
-xrs0 sense rs1 vss sky130_fd_pr__res_high_po_0p35 l=1000
-xrs1 rs1 rs2 vss sky130_fd_pr__res_high_po_0p35 l=1000
-xrs2 rs2 rs3 vss sky130_fd_pr__res_high_po_0p35 l=1000
-xrs3 rs3 rs4 vss sky130_fd_pr__res_high_po_0p35 l=1000
-xrs4 rs4 rs5 vss sky130_fd_pr__res_high_po_0p35 l=1000
-xrs5 rs5 rs6 vss sky130_fd_pr__res_high_po_0p35 l=1000
-xrs6 rs6 rs7 vss sky130_fd_pr__res_high_po_0p35 l=1000
-xrs7 rs7 rs8 vss sky130_fd_pr__res_high_po_0p35 l=1000
-xrs8 rs8 rs9 vss sky130_fd_pr__res_high_po_0p35 l=1000
-xrs9 rs9 rs10 vss sky130_fd_pr__res_high_po_0p35 l=1000
-xrs10 rs10 vss vss sky130_fd_pr__res_high_po_0p35 l=1000
+* bias the comparator tail from the mirror, 35 nA at tt
+xt1 t1 pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xt2 t2 pbias t1 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xt3 t3 pbias t2 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xt4 tail pbias t3 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
-* threshold inverter, pulled up by a weaker replica
-xpa k1 pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xpb k2 pbias k1 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xpc k3 pbias k2 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xpd kick pbias k3 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xmi kick sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* compare vrefraw with vbe, wells on the sources
+* The 7 MOhm in the vrefraw leg drops half the tail current, 0.12 V at nominal, so
+* the start-up lets go once the current share p meets p (0.75 V + 0.12 V) > vbe.
+* Because vbe is a V_BE, the release follows the dead zone edge: 66 % of nominal at
+* 27 C, 84 % at -40 C and 37 % at 125 C, alike at tt, ss and ff. W 2 L 4 keeps the
+* offset to a few millivolts against the 0.15 V or more that the pair sees at nominal.
+xca ref vbe tail tail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xrd0 tail dg1 vss sky130_fd_pr__res_high_po_0p35 l=1000
+xrd1 dg1 dg2 vss sky130_fd_pr__res_high_po_0p35 l=1000
+xrd2 dg2 dg3 vss sky130_fd_pr__res_high_po_0p35 l=1000
+xrd3 dg3 dg4 vss sky130_fd_pr__res_high_po_0p35 l=1000
+xrd4 dg4 dg5 vss sky130_fd_pr__res_high_po_0p35 l=1000
+xrd5 dg5 dg6 vss sky130_fd_pr__res_high_po_0p35 l=1000
+xrd6 dg6 deg vss sky130_fd_pr__res_high_po_0p35 l=1000
+xcb want vrefraw deg deg sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xna ref ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnb want ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* The replica is off while pbias sits at VDDIO, so the capacitor to VDDIO raises kick on every
-* supply rise, including the recovery from a dip.
-xck kick vddio sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* lift want with the supply
+* The comparator has no tail current before the mirror starts, so 32 fF to VDDIO
+* lifts want on every supply rise, including the recovery from a dip.
+xcw want vddio sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* pull the mirror gates down
-xms pbias kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* pull kick_n low while want is high
+* W 10 L 1, because want reaches only about 0.8 V at ss, -40 C and 2.4 V.
+xmg kick_n want vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* about 0.14 uA at nominal, and no current once kick_n sits at VDDIO
+xpu kick_n pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* lift o1, so the second stage pulls the mirror gates down
+* The start-up drives the amplifier's integrating node instead of pbias. A pull on
+* pbias also drags o1 down through the Miller capacitor and leaves the amplifier
+* cut off when the start-up lets go. L 40 limits the push to 0.3 to 1.6 uA.
+xinj1 inj kick_n vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xinj2 o1 kick_n inj vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
 .ends bandgap_startup

@@ -27,12 +27,13 @@ tran 0.1u 1200u 0 0.5u
 meas tran final_fast avg v(vref_fast) from=1000u to=1090u
 meas tran final_slow avg v(vref_slow) from=1150u to=1190u
 meas tran final_dip avg v(vref_dip) from=1150u to=1190u
-let low_fast = 0.99*final_fast
-let low_slow = 0.99*final_slow
-let low_dip = 0.99*final_dip
-meas tran in_fast when v(vref_fast)=$&low_fast cross=last
-meas tran in_slow when v(vref_slow)=$&low_slow cross=last
-meas tran in_dip when v(vref_dip)=$&low_dip cross=last
+* settle at the last exit from a 1 % band, so an overshoot from above counts too
+let err_fast = abs(v(vref_fast)/final_fast - 1)
+let err_slow = abs(v(vref_slow)/final_slow - 1)
+let err_dip = abs(v(vref_dip)/final_dip - 1)
+meas tran in_fast when err_fast=0.01 cross=last from=0 to=1090u
+meas tran in_slow when err_slow=0.01 cross=last from=0 to=1099u
+meas tran in_dip when err_dip=0.01 cross=last from=1100u to=1199u
 let settle_fast_us = (in_fast - 2u)*1e6
 let settle_slow_us = (in_slow - 1001u)*1e6
 let settle_dip_us = (in_dip - 1101.2u)*1e6
