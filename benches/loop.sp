@@ -36,13 +36,13 @@ cw_pbias pbias 0 40f
 alterparam vinj=1
 alterparam iinj=0
 reset
-ac dec 20 1 1g
+ac dec 20 0.01 1g
 let vforward = v(pbias)
 let vreturn = v(aout)
 alterparam vinj=0
 alterparam iinj=1
 reset
-ac dec 20 1 1g
+ac dec 20 0.01 1g
 let iload = -i(vprobe)
 let tv = -ac1.vreturn/ac1.vforward
 let ti = (1 - iload)/iload

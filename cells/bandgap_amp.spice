@@ -28,15 +28,20 @@ xldb ld1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 as=0.87 ad=0.87 ps=6.5
 xldc o1 d1 ld2 vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xldd ld2 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
-* second stage, 0.8 uA
-* The NMOS runs at the load's current density, which keeps the systematic offset small.
-xn2a aout o1 n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xn2b n2 o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xp2 aout pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=20 as=0.928 ad=0.928 ps=6.98 pd=6.98
+* second stage, 2.3 uA into the diode-connected xp2, which is the mirror master
+* 2.3 uA buys the xp2 transconductance that puts the pbias pole, loaded by every
+* mirror gate, above the loop's unity gain: 80 to 87 degrees of margin at tt, ss -40 C
+* and ff 125 C. o1 then sits within 12 mV of d1, about 0.1 mV at the input.
+xn2a aout o1 n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=20 as=5.22 ad=5.22 ps=36.58 pd=36.58
+xn2b n2 o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=20 as=5.22 ad=5.22 ps=36.58 pd=36.58
+xp2 aout pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=9.6 l=20 as=2.784 ad=2.784 ps=19.78 pd=19.78
 
-* Miller compensation with nulling resistor
-xrz aout cz vss sky130_fd_pr__res_high_po_0p35 l=300
-xcc cz o1 sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+* compensation, o1 to vss
+* o1 drives an NMOS whose source is vss, so its capacitor returns to vss and holds the
+* second stage current through a supply step; the diode-connected xp2 then carries
+* pbias with VDDIO at once. A Miller capacitor to pbias would inject C dV/dt into o1.
+* 5 pF sets the dominant pole at o1.
+xcc o1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * VREF filter
 xrf vrefraw vref vss sky130_fd_pr__res_high_po_0p35 l=400
