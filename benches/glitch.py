@@ -21,7 +21,7 @@ def low_time(table):
 
 
 def glitch_run(folder, temp):
-    _, code = trimsearch.search(folder)
+    _, code = trimsearch.search(folder, every_code=False)
     measure.figure("code", code)
     values = dict(trimsearch.code_bits(code), sel=1, cctop=CORE, ccbot=CORE)
     control = trimsearch.setting(values, temp)

@@ -29,7 +29,7 @@ def io_ramp(code, centre, half, temp):
 
 
 def trim_run(folder, temp, vdd):
-    trips, code = trimsearch.search(folder)
+    trips, code = trimsearch.search(folder, every_code=(temp == trimsearch.SEARCH_TEMP))
     measure.figure("code", code)
 
     # ramp every code at 27 C

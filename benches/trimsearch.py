@@ -6,9 +6,15 @@ import measure
 import spicerun
 
 TARGET = 2.70
-COARSE = (3.2, 2.2, 0.01)
-FINE_HALF = 0.02
-FINE_STEP = 0.0005
+# design trips of codes 0000 and 1111 (cells/bandgap_core.py), the ends of the coarse sweeps
+DESIGN_ENDS = {0: 2.538, 15: 2.862}
+COARSE_HALF = 0.25
+COARSE_STEP = 0.01
+FINE_HALF = 0.008
+FINE_STEP = 0.001
+WIDE_HALF = 0.06
+# a live reference on the sweep, well clear of the dead zone
+VREF_LIVE = (0.6, 0.9)
 SEARCH_TEMP = 27
 CODES = range(16)
 
@@ -42,6 +48,33 @@ cload rst_n 0 1p
 """
 
 
+def search_body():
+    """The reference, divider_io and comparator of the macro, released, on a swept VDDIO.
+
+    The whole macro has two DC solutions across its hysteresis band, because the
+    deglitched output closes a positive loop through the divider's hysteresis switch,
+    and the DC solver lands on either. With rail_low held at vss, as in the released
+    state, the DC trip is where the comparator output falls.
+    """
+    return """
+.param b0=0 b1=0 b2=0 b3=1
+vsup vddio 0 dc 2.95
+etrim0 set0 0 vddio 0 {b0}
+rtrim0 trim0 set0 1k
+etrim1 set1 0 vddio 0 {b1}
+rtrim1 trim1 set1 1k
+etrim2 set2 0 vddio 0 {b2}
+rtrim2 trim2 set2 1k
+etrim3 set3 0 vddio 0 {b3}
+rtrim3 trim3 set3 1k
+rrange range 0 1k
+xbg vddio 0 trim0 trim1 trim2 trim3 vref pbias bandgap
+xdio vddio 0 tap_io 0 divider_io
+xcmp vddio 0 pbias vref tap_io 0 range above comparator
+.save v(vddio) v(above) v(vref)
+"""
+
+
 RAMP_SUPPLY = "vsup supply 0 dc {vtop} pwl(0 {vtop} {tramp} {vbot})"
 
 
@@ -52,26 +85,34 @@ def setting(values, temp):
 
 
 def dc_trip(table):
-    """VDDIO where rail_ok falls through half of VDDIO on a falling DC sweep."""
+    """VDDIO where the comparator output falls through half of VDDIO on a falling DC sweep."""
     supply = table["v(vddio)"]
-    ok = table["v(xdut.rail_ok)"] - 0.5 * supply
-    for i in range(len(ok) - 1):
-        if ok[i] >= 0 > ok[i + 1]:
-            return float(supply[i] + (supply[i + 1] - supply[i]) * ok[i] / (ok[i] - ok[i + 1]))
-    raise measure.MeasureError("rail_ok never falls on the DC sweep")
+    low = [float(v) for v in table["v(vref)"] if not VREF_LIVE[0] <= v <= VREF_LIVE[1]]
+    if low:
+        raise measure.MeasureError(f"VREF leaves {VREF_LIVE[0]} to {VREF_LIVE[1]} V on the DC sweep ({low[0]:.4f} V)")
+    above = table["v(above)"] - 0.5 * supply
+    for i in range(len(above) - 1):
+        if above[i] >= 0 > above[i + 1]:
+            return float(supply[i] + (supply[i + 1] - supply[i]) * above[i] / (above[i] - above[i + 1]))
+    raise measure.MeasureError("the comparator output never falls on the DC sweep")
 
 
-def sweep(folder, name, windows):
-    """DC trips of every code in windows {code: (start, stop, step)} in one ngspice run."""
+def sweep_tables(folder, name, windows):
+    """Records of falling DC sweeps of every code in windows {code: (start, stop, step)}, in one ngspice run."""
     control = []
     for code, (start, stop, step) in windows.items():
         control += setting(code_bits(code), SEARCH_TEMP)
         control.append(f"dc vsup {start:.4f} {stop:.4f} {-step:.4f}")
-        control.append(f"wrdata {name}_{code}.txt v(vddio) v(xdut.rail_ok)")
-    spicerun.run_deck(folder, name, f"maktrip {name} sweep", macro_body(RAMP_SUPPLY), control)
+        control.append(f"wrdata {name}_{code}.txt v(vddio) v(above) v(vref)")
+    spicerun.run_deck(folder, name, f"maktrip {name} sweep", search_body(), control)
+    return {code: measure.read_table(os.path.join(folder, f"{name}_{code}.txt"), ["v(vddio)", "v(above)", "v(vref)"])
+            for code in windows}
+
+
+def sweep(folder, name, windows):
+    """DC trips of every code in windows; any code without a trip in its window fails."""
     trips = {}
-    for code in windows:
-        table = measure.read_table(os.path.join(folder, f"{name}_{code}.txt"), ["v(vddio)", "v(xdut.rail_ok)"])
+    for code, table in sweep_tables(folder, name, windows).items():
         try:
             trips[code] = dc_trip(table)
         except measure.MeasureError as error:
@@ -79,12 +120,38 @@ def sweep(folder, name, windows):
     return trips
 
 
-def search(folder):
-    """DC trips of the 16 codes at 27 C, coarse then fine, and the code nearest 2.70 V."""
-    coarse = sweep(folder, "coarse", {code: COARSE for code in CODES})
-    fine = sweep(folder, "fine", {code: (trip + FINE_HALF, trip - FINE_HALF, FINE_STEP)
-                                  for code, trip in coarse.items()})
-    for code in CODES:
+def window(centre, half, step):
+    """A falling DC sweep from centre + half down to centre - half."""
+    return (centre + half, centre - half, step)
+
+
+def search(folder, every_code=True):
+    """DC trips at 27 C and the code nearest 2.70 V.
+
+    Coarse sweeps find the trips of codes 0000 and 1111; the taps give equal steps, so the
+    codes between are predicted on the line through those two and swept finely around the
+    prediction. every_code sweeps all 16 codes; otherwise only the codes predicted within
+    1.5 steps of 2.70 V, among which the nearest must lie. A code whose trip falls outside its
+    fine window is swept again over a wider one.
+    """
+    ends = sweep(folder, "coarse", {code: window(trip, COARSE_HALF, COARSE_STEP)
+                                    for code, trip in DESIGN_ENDS.items()})
+    step = (ends[15] - ends[0]) / 15
+    if step <= 0:
+        raise measure.MeasureError(f"code 1111 trips at {ends[15]:.4f} V, not above code 0000 at {ends[0]:.4f} V")
+    predicted = {code: ends[0] + step * code for code in CODES}
+    wanted = [code for code in CODES if every_code or abs(predicted[code] - TARGET) <= 1.5 * step]
+    fine = {}
+    missed = []
+    tables = sweep_tables(folder, "fine", {code: window(predicted[code], FINE_HALF, FINE_STEP) for code in wanted})
+    for code, table in tables.items():
+        try:
+            fine[code] = dc_trip(table)
+        except measure.MeasureError:
+            missed.append(code)
+    if missed:
+        fine.update(sweep(folder, "wide", {code: window(predicted[code], WIDE_HALF, FINE_STEP) for code in missed}))
+    for code in wanted:
         print(f"code {code:04b}: DC trip {fine[code]:.4f} V", flush=True)
     return fine, measure.nearest_code(fine, TARGET)
 

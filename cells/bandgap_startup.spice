@@ -46,9 +46,9 @@ xmg kick_n want vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=2
 xpu kick_n pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * lift o1, so the second stage pulls the mirror gates down
-* The start-up drives the amplifier's integrating node instead of pbias. A pull on
-* pbias also drags o1 down through the Miller capacitor and leaves the amplifier
-* cut off when the start-up lets go. L 40 limits the push to 0.3 to 1.6 uA.
-xinj1 inj kick_n vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xinj2 o1 kick_n inj vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* The start-up drives the amplifier's integrating node instead of pbias, so the
+* amplifier is not left cut off when the start-up lets go. W 1 L 40 pushes 0.6 to
+* 3.2 uA, which lifts the 5 pF on o1 fast enough to settle within 20 us at ss, -40 C.
+xinj1 inj kick_n vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xinj2 o1 kick_n inj vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends bandgap_startup

@@ -45,8 +45,8 @@ The plan was reviewed before design work, from the specification and the plan al
    * - DR7
      - A compensation capacitor returned to ground cuts the mirrors off while VDDIO steps from 3.3 to 2.4 V at 1 V/us, and the core-range macro resets although vccd never moved.
      - Serious
-     - The compensation capacitor and every bias-line filter capacitor return to VDDIO.
-     - function (the core-range macro must stay released through the VDDIO steps); ripple_immunity
+     - Each capacitor returns to the rail that its node's transistor is referenced to. The amplifier's compensation sits on o1, which drives an NMOS from vss, so it returns to vss; the mirror master is a diode from VDDIO, so pbias follows VDDIO at once, and no capacitor joins pbias to vss. A first cut with a Miller capacitor from o1 to pbias failed the same case (doc/failures/bandgap-supply-step.md).
+     - function (the core-range macro must stay released through the VDDIO steps); ripple_immunity; benches/blocks/bandgap_supply.sp
    * - DR8
      - With code 1000 at 2.70 V the trim reached only 151 mV upward.
      - Minor

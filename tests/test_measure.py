@@ -126,14 +126,65 @@ def test_trim_steps_rejects_a_gap():
 def test_dc_trip_on_a_falling_sweep():
     supply = np.arange(3.2, 2.2, -0.01)
     ok = np.where(supply > 2.7123, supply, 0.0)
-    table = {"v(vddio)": supply, "v(xdut.rail_ok)": ok}
+    table = {"v(vddio)": supply, "v(above)": ok, "v(vref)": np.full_like(supply, 0.753)}
     assert trimsearch.dc_trip(table) == pytest.approx(2.7123, abs=0.006)
 
 
 def test_dc_trip_fails_without_a_fall():
     supply = np.arange(3.2, 2.2, -0.01)
     with pytest.raises(measure.MeasureError):
-        trimsearch.dc_trip({"v(vddio)": supply, "v(xdut.rail_ok)": supply})
+        trimsearch.dc_trip({"v(vddio)": supply, "v(above)": supply, "v(vref)": np.full_like(supply, 0.753)})
+
+
+def test_dc_trip_fails_on_a_dead_reference():
+    supply = np.arange(3.2, 2.2, -0.01)
+    vref = np.where(supply > 2.9, 0.753, 0.02)
+    with pytest.raises(measure.MeasureError, match="VREF"):
+        trimsearch.dc_trip({"v(vddio)": supply, "v(above)": np.where(supply > 2.7, supply, 0.0), "v(vref)": vref})
+
+
+def fake_sweeps(trips, calls):
+    """A stand-in for the DC sweeps: the comparator output falls at each code's trip."""
+    def sweep_tables(folder, name, windows):
+        calls.append((name, sorted(windows)))
+        tables = {}
+        for code, (start, stop, step) in windows.items():
+            supply = np.arange(start, stop - step / 2, -step)
+            tables[code] = {"v(vddio)": supply, "v(above)": np.where(supply > trips[code], supply, 0.0),
+                            "v(vref)": np.full_like(supply, 0.753)}
+        return tables
+    return sweep_tables
+
+
+def test_search_finds_every_code_and_resweeps_one_off_the_line(monkeypatch):
+    trips = {code: 2.5327 + 0.02165 * code for code in range(16)}
+    trips[5] += 0.03  # off the predicted line by more than the fine window
+    calls = []
+    monkeypatch.setattr(trimsearch, "sweep_tables", fake_sweeps(trips, calls))
+    found, code = trimsearch.search("unused")
+    assert code == 8
+    assert sorted(found) == list(range(16))
+    for each in range(16):
+        assert found[each] == pytest.approx(trips[each], abs=0.0011)
+    assert [name for name, _ in calls] == ["coarse", "fine", "wide"]
+    assert calls[2][1] == [5]
+
+
+def test_search_of_the_codes_near_the_target(monkeypatch):
+    trips = {code: 2.5327 + 0.02165 * code for code in range(16)}
+    calls = []
+    monkeypatch.setattr(trimsearch, "sweep_tables", fake_sweeps(trips, calls))
+    found, code = trimsearch.search("unused", every_code=False)
+    assert code == 8
+    assert 7 in found and 8 in found and len(found) <= 4
+
+
+def test_search_fails_when_a_code_never_trips(monkeypatch):
+    trips = {code: 2.5327 + 0.02165 * code for code in range(16)}
+    trips[9] = 1.0  # below every window
+    monkeypatch.setattr(trimsearch, "sweep_tables", fake_sweeps(trips, []))
+    with pytest.raises(measure.MeasureError, match="1001"):
+        trimsearch.search("unused")
 
 
 def test_ramp_trip_needs_a_released_start():

@@ -17,3 +17,7 @@ The amplifier's compensation was a Miller capacitor of 2.6 pF from o1 to aout. a
 ## Fix
 
 Attempt 3. The capacitor on o1 now returns to the rail that o1's transistor is referenced to, and the mirror master is a diode from VDDIO, so pbias follows VDDIO at once. At the top level at tt (signoff sim, schematic): function.errors 0, trip_io.hysteresis_mv 42.9, loop.phase_margin_deg 81.3. The bandgap draws 6.4 uA instead of 4.9 uA, and start-up to 1 % takes 21.7 us at tt instead of 11.6 us.
+
+## Consequence: slower start-up
+
+With 5 pF on o1 instead of 2.6 pF, the start-up's push of 0.3 to 1.6 uA lifted o1 more slowly, and VREF settled in 29.0 us at ss, -40 C, 2.4 V (benches/blocks/bandgap_startup.sp), so at slow_cold the function bench saw the release more than 50 us after the end of the power-up ramp (54 error samples). Doubling the push devices to W 1 gives 15.4, 19.7, 17.0 and 14.4 us at tt 27 C, ss -40 C, ff 125 C and tt_mm -40 C (schematic, block bench). W 2 was faster at ss (15.2 us) but slower at tt (16.4 us) and on the dip.
