@@ -25,7 +25,7 @@ Figures
    * - trip_io.hysteresis_mv, trip_core.hysteresis_mv
      - rising_v less the watched rail where rail_ok fell on the way down. Both edges are read at rail_ok, because the release delay would add to a rising trip read at rst_n.
    * - trim.code
-     - The code whose DC trip at 27 C, at the run's process, lies nearest 2.70 V (a tie goes to the lower code). The DC trip of a code is the VDDIO at which rail_ok falls on a falling DC sweep, first in 10 mV steps from 3.2 to 2.2 V and then in 0.5 mV steps within 20 mV of the first estimate.
+     - The code whose DC trip at 27 C, at the run's process, lies nearest 2.70 V (a tie goes to the lower code). The DC trip of a code is the VDDIO at which the comparator output falls on a falling DC sweep of the macro's bandgap, divider_io and comparator cells, with rail_low held at vss as in the released state (the whole macro has two DC solutions across its hysteresis band). Codes 0000 and 1111 are swept in 10 mV steps within 250 mV of their design trips. Every other code is swept in 1 mV steps within 8 mV of the line through those two, and again within 60 mV if it does not trip there. At temperatures other than 27 C, and in glitch, only the codes predicted within 1.5 steps of 2.70 V are swept finely. A sweep on which VREF leaves 0.6 to 0.9 V fails the run.
    * - trim.span_mv
      - The falling trip of code 1111 less that of code 0000, each from a 1 mV/us ramp at 27 C that starts 30 mV above the code's DC trip and ends 30 mV below it. A ramp trip more than 30 mV from its DC trip fails the run.
    * - trim.step_max_mv
