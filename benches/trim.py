@@ -8,6 +8,9 @@ import trimsearch
 
 RAMP_HALF = 0.03
 RATE = 1e3
+# a ramp starts above the rising trip, where the released state is the only DC solution
+RELEASED_ABOVE = 0.08
+LEAD_RATE = 1e4
 TRIMMED_HALF = 0.08
 CORE_TOP = 1.70
 CORE_BOTTOM = 1.50
@@ -16,16 +19,26 @@ CORE_BOTTOM = 1.50
 def ramp_lines(name, values, temp, stop):
     """Control lines of one ramp, written to name.txt."""
     lines = trimsearch.setting(values, temp)
+    # tighten reltol, which otherwise scatters neighbouring ramp trips by 0.3 mV
+    lines.append("option reltol=1e-4")
     lines.append(f"tran 0.1u {stop * 1e6:.1f}u 0 0.2u")
     lines.append(f"wrdata {name}.txt v(vddio) v(vccd) v(rst_n)")
     return lines
 
 
 def io_ramp(code, centre, half, temp):
-    """A 1 mV/us VDDIO ramp from centre + half down to centre - half."""
-    values = dict(trimsearch.code_bits(code), sel=0, vtop=round(centre + half, 4),
-                  vbot=round(centre - half, 4), tramp=f"{2 * half / RATE * 1e6:.1f}u")
-    return values, 2 * half / RATE
+    """A 1 mV/us VDDIO ramp from centre + half down to centre - half.
+
+    The run starts at least 80 mV above centre, where the macro can only be released,
+    and falls to centre + half at 10 mV/us first.
+    """
+    lead = max(0.0, RELEASED_ABOVE - half)
+    lead_time = max(lead / LEAD_RATE, 1e-6)
+    stop = lead_time + 2 * half / RATE
+    values = dict(trimsearch.code_bits(code), sel=0, vstart=round(centre + half + lead, 4),
+                  tlead=f"{lead_time * 1e6:.1f}u", vtop=round(centre + half, 4), tend=f"{stop * 1e6:.1f}u",
+                  vbot=round(centre - half, 4))
+    return values, stop
 
 
 def trim_run(folder, temp, vdd):
@@ -43,8 +56,8 @@ def trim_run(folder, temp, vdd):
     values, stop = io_ramp(code, trips[code], TRIMMED_HALF, temp)
     control += ramp_lines("trimmed_io", values, temp, stop)
     core_stop = (CORE_TOP - CORE_BOTTOM) / RATE
-    values = dict(trimsearch.code_bits(code), sel=1, vtop=vdd, vbot=vdd, cctop=CORE_TOP,
-                  ccbot=CORE_BOTTOM, tramp=f"{core_stop * 1e6:.1f}u")
+    values = dict(trimsearch.code_bits(code), sel=1, vstart=vdd, tlead="1u", vtop=vdd, tend=f"{core_stop * 1e6:.1f}u",
+                  vbot=vdd, cctop=CORE_TOP, ccbot=CORE_BOTTOM, tramp=f"{core_stop * 1e6:.1f}u")
     control += ramp_lines("trimmed_core", values, temp, core_stop)
     spicerun.run_deck(folder, "ramps", "maktrip trim ramps", trimsearch.macro_body(trimsearch.RAMP_SUPPLY), control)
 

@@ -27,7 +27,7 @@ def code_bits(code):
 def macro_body(supply):
     """One macro with driven straps, and the given VDDIO source."""
     return f"""
-.param b0=0 b1=0 b2=0 b3=1 sel=0 vtop=2.95 vbot=2.85 tramp=60u cctop=1.70 ccbot=1.70
+.param b0=0 b1=0 b2=0 b3=1 sel=0 vstart=2.95 tlead=1u vtop=2.95 tend=61u vbot=2.85 tramp=60u cctop=1.70 ccbot=1.70
 {supply}
 rsup supply vddio 10
 vcore core 0 dc {{cctop}} pwl(0 {{cctop}} {{tramp}} {{ccbot}})
@@ -75,7 +75,7 @@ xcmp vddio 0 pbias vref tap_io 0 range above comparator
 """
 
 
-RAMP_SUPPLY = "vsup supply 0 dc {vtop} pwl(0 {vtop} {tramp} {vbot})"
+RAMP_SUPPLY = "vsup supply 0 dc {vstart} pwl(0 {vstart} {tlead} {vtop} {tend} {vbot})"
 
 
 def setting(values, temp):
