@@ -65,7 +65,7 @@ The plan was reviewed before design work, from the specification and the plan al
    * - DR11
      - The CI time estimate was low.
      - Minor
-     - The code is chosen by DC sweep at every run, and the 16 code ramps run only at 27 C within 30 mV of each DC trip.
+     - The code is chosen by DC sweeps at 27 C at every run, coarse on codes 0000 and 1111 only and fine around the line through them, on the macro's reference, divider_io and comparator (doc/failures/trim-search-dc-branch.md). The 16 code ramps run only at 27 C within 30 mV of each DC trip, and the other temperatures and the glitch bench sweep only the codes near 2.70 V.
      - the wall time that .ci/run prints
    * - DR12
      - The supply budget left out the low-supply pull-up of reset_logic.

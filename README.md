@@ -63,9 +63,14 @@ The table gives the figures of the schematic, simulated in ngspice with the kit'
 | loop_stability (degrees) | at least 45 | 81.3 | 78.9 | 84.9 | loop |
 | bandgap_startup (us) | at most 40 | 15.2 | 20.4 | 14.9 | startup |
 | startup_cold_mismatch, 30 samples at -40 C (us) | at most 40 | 13.4 | 20.8 | 11.1 | startup |
-| ripple_immunity (ns) | 0 | 0 | | | glitch |
-| trip_io_trimmed, trip_core_trimmed, trim_span, trim_step | see signoff/maktrip.limits.toml | | | | trim |
-| model_agreement, trimmed_drift | | not built | | | model |
+| ripple_immunity (ns) | 0 | 0 | 0 | 0 | glitch |
+| trip_io_trimmed, at -40, 27 and 125 C (V) | 2.65 to 2.75 | 2.671, 2.687, 2.694 | 2.675, 2.692, 2.699 | 2.683, 2.704, 2.717 | trim |
+| trip_core_trimmed, at -40, 27 and 125 C (V) | 1.565 to 1.635 | 1.583, 1.593, 1.597 | 1.584, 1.594, 1.599 | 1.590, 1.603, 1.611 | trim |
+| trim_span, at 27 C (mV) | at least 320 | 325.0 | 325.0 | 326.8 | trim |
+| trim_step, at 27 C (mV) | at most 22 | 21.73 | 21.86 | 21.84 | trim |
+| model_agreement (mV), trimmed_drift (mV, stretch) | at most 5, at most 25 | not built | | | model |
+
+The trim bench picks code 0111 at tt and slow_cold and code 1000 at fast_hot. The trimmed trips sit below 2.70 V at tt because code 0111's trip is 10.6 mV below 2.70 V and the 1 mV/us ramp adds about 2 mV of lag.
 
 The untrimmed falling trip of code 1000 is 2.709, 2.692 and 2.717 V on the VDDIO range and 1.606, 1.595 and 1.611 V on the core range at tt, slow_cold and fast_hot (trip_io, trip_core). The spread rows are met with little margin: the sigma of the 30 samples is about 1.2 % of the trip, above the 0.84 % of the plan's budget.
 
