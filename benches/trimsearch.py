@@ -6,7 +6,8 @@ import measure
 import spicerun
 
 TARGET = 2.70
-# design trips of codes 0000 and 1111 (cells/bandgap_core.py), the ends of the coarse sweeps
+# design trips of codes 0000 and 1111, 7.5 steps of 21.65 mV either side of 2.70 V, the
+# centres of the coarse sweeps
 DESIGN_ENDS = {0: 2.538, 15: 2.862}
 COARSE_HALF = 0.25
 COARSE_STEP = 0.01
@@ -17,6 +18,18 @@ WIDE_HALF = 0.06
 VREF_LIVE = (0.6, 0.9)
 SEARCH_TEMP = 27
 CODES = range(16)
+
+
+# trim straps from VDDIO through 1 kOhm, set by the parameters b0 to b3
+STRAPS = """etrim0 set0 0 vddio 0 {b0}
+rtrim0 trim0 set0 1k
+etrim1 set1 0 vddio 0 {b1}
+rtrim1 trim1 set1 1k
+etrim2 set2 0 vddio 0 {b2}
+rtrim2 trim2 set2 1k
+etrim3 set3 0 vddio 0 {b3}
+rtrim3 trim3 set3 1k
+"""
 
 
 def code_bits(code):
@@ -34,17 +47,9 @@ vcore core 0 dc {{cctop}} pwl(0 {{cctop}} {{tramp}} {{ccbot}})
 rcore core vccd 10
 erange rangeset 0 vddio 0 {{sel}}
 rrange range rangeset 1k
-etrim0 set0 0 vddio 0 {{b0}}
-rtrim0 trim0 set0 1k
-etrim1 set1 0 vddio 0 {{b1}}
-rtrim1 trim1 set1 1k
-etrim2 set2 0 vddio 0 {{b2}}
-rtrim2 trim2 set2 1k
-etrim3 set3 0 vddio 0 {{b3}}
-rtrim3 trim3 set3 1k
-xdut vddio 0 vccd range trim0 trim1 trim2 trim3 rst_n maktrip
+{STRAPS}xdut vddio 0 vccd range trim0 trim1 trim2 trim3 rst_n maktrip
 cload rst_n 0 1p
-.save v(vddio) v(vccd) v(rst_n) v(xdut.rail_ok)
+.save v(vddio) v(vccd) v(rst_n)
 """
 
 
@@ -56,18 +61,10 @@ def search_body():
     and the DC solver lands on either. With rail_low held at vss, as in the released
     state, the DC trip is where the comparator output falls.
     """
-    return """
+    return f"""
 .param b0=0 b1=0 b2=0 b3=1
 vsup vddio 0 dc 2.95
-etrim0 set0 0 vddio 0 {b0}
-rtrim0 trim0 set0 1k
-etrim1 set1 0 vddio 0 {b1}
-rtrim1 trim1 set1 1k
-etrim2 set2 0 vddio 0 {b2}
-rtrim2 trim2 set2 1k
-etrim3 set3 0 vddio 0 {b3}
-rtrim3 trim3 set3 1k
-rrange range 0 1k
+{STRAPS}rrange range 0 1k
 xbg vddio 0 trim0 trim1 trim2 trim3 vref pbias bandgap
 xdio vddio 0 tap_io 0 divider_io
 xcmp vddio 0 pbias vref tap_io 0 range above comparator
@@ -110,13 +107,21 @@ def sweep_tables(folder, name, windows):
 
 
 def sweep(folder, name, windows):
-    """DC trips of every code in windows; any code without a trip in its window fails."""
-    trips = {}
+    """DC trips of the codes in windows, and the reasons of the codes without one."""
+    trips, failed = {}, {}
     for code, table in sweep_tables(folder, name, windows).items():
         try:
             trips[code] = dc_trip(table)
         except measure.MeasureError as error:
-            raise measure.MeasureError(f"code {code:04b}: {error}") from None
+            failed[code] = f"code {code:04b}: {error}"
+    return trips, failed
+
+
+def sweep_all(folder, name, windows):
+    """DC trips of every code in windows; a code without a trip fails the search."""
+    trips, failed = sweep(folder, name, windows)
+    if failed:
+        raise measure.MeasureError(next(iter(failed.values())))
     return trips
 
 
@@ -134,23 +139,16 @@ def search(folder, every_code=True):
     1.5 steps of 2.70 V, among which the nearest must lie. A code whose trip falls outside its
     fine window is swept again over a wider one.
     """
-    ends = sweep(folder, "coarse", {code: window(trip, COARSE_HALF, COARSE_STEP)
+    ends = sweep_all(folder, "coarse", {code: window(trip, COARSE_HALF, COARSE_STEP)
                                     for code, trip in DESIGN_ENDS.items()})
     step = (ends[15] - ends[0]) / 15
     if step <= 0:
         raise measure.MeasureError(f"code 1111 trips at {ends[15]:.4f} V, not above code 0000 at {ends[0]:.4f} V")
     predicted = {code: ends[0] + step * code for code in CODES}
     wanted = [code for code in CODES if every_code or abs(predicted[code] - TARGET) <= 1.5 * step]
-    fine = {}
-    missed = []
-    tables = sweep_tables(folder, "fine", {code: window(predicted[code], FINE_HALF, FINE_STEP) for code in wanted})
-    for code, table in tables.items():
-        try:
-            fine[code] = dc_trip(table)
-        except measure.MeasureError:
-            missed.append(code)
+    fine, missed = sweep(folder, "fine", {code: window(predicted[code], FINE_HALF, FINE_STEP) for code in wanted})
     if missed:
-        fine.update(sweep(folder, "wide", {code: window(predicted[code], WIDE_HALF, FINE_STEP) for code in missed}))
+        fine.update(sweep_all(folder, "wide", {code: window(predicted[code], WIDE_HALF, FINE_STEP) for code in missed}))
     for code in wanted:
         print(f"code {code:04b}: DC trip {fine[code]:.4f} V", flush=True)
     return fine, measure.nearest_code(fine, TARGET)

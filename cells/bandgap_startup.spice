@@ -47,8 +47,8 @@ xpu kick_n pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad
 
 * lift o1, so the second stage pulls the mirror gates down
 * The start-up drives the amplifier's integrating node instead of pbias, so the
-* amplifier is not left cut off when the start-up lets go. W 1 L 40 pushes 0.6 to
-* 3.2 uA, which lifts the 5 pF on o1 fast enough to settle within 20 us at ss, -40 C.
+* amplifier is not left cut off when the start-up lets go. W 1 L 40 lifts the 5 pF on
+* o1 fast enough for VREF to settle in 19.7 us at ss, -40 C, 2.4 V (29.0 us with W 0.5).
 xinj1 inj kick_n vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xinj2 o1 kick_n inj vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends bandgap_startup

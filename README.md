@@ -45,7 +45,7 @@ Each cell is a hand-written SPICE subcircuit in cells/, with the reason for each
 
 ## Results
 
-The table gives the figures of the schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads. Each figure comes from `signoff sim signoff/maktrip.toml BENCH --corner CORNER` for the bench and corner named, run on the commit that added this table. Nothing is drawn yet, so no figure comes from an extracted layout, and the model is not built yet. doc/benches.rst defines every figure.
+The table gives the figures of the schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads. Each figure comes from `signoff sim signoff/maktrip.toml BENCH --corner CORNER` for the bench and corner named, on the cells of commit 188e500. The whole `make check` of that commit, run by .ci/run on a clean clone, gave the same worst value for every row (its signoff run samples mismatch at tt only, so the spread columns of slow_cold and fast_hot come from `signoff sim` alone). Nothing is drawn yet, so no figure comes from an extracted layout, and the model is not built yet. doc/benches.rst defines every figure.
 
 | Row | Limit | tt (3.3 V, 27 C) | slow_cold (ss, 2.4 V, -40 C) | fast_hot (ff, 3.6 V, 125 C) | Bench |
 |---|---|---|---|---|---|

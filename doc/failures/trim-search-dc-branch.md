@@ -15,3 +15,4 @@ The search sweeps the bandgap, divider_io and comparator cells of the macro with
 ## Ramp scatter
 
 With the default reltol of 1e-3, the ramp trips of neighbouring codes scattered by about 0.3 mV, and trim.step_max_mv read 22.15 mV at tt, 27 C against 22 mV, while DC sweeps in 0.1 mV steps gave steps of 21.6 to 21.7 mV for codes 1001 to 1100. With reltol 1e-4 in the ramps the same four codes give 21.70, 21.63 and 21.69 mV (schematic, tt, 27 C).
+A residual scatter remains: moving the coarse sweep centres by 0.4 mV shifts the ramp windows and moved trim.step_max_mv at tt, 27 C from 21.734 to 21.681 mV.
