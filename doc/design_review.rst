@@ -66,7 +66,7 @@ The plan was reviewed before design work, from the specification and the plan al
      - The CI time estimate was low.
      - Minor
      - The code is chosen by DC sweeps at 27 C at every run, coarse on codes 0000 and 1111 only and fine around the line through them, on the macro's reference, divider_io and comparator (doc/failures/trim-search-dc-branch.md). The 16 code ramps run only at 27 C within 30 mV of each DC trip, and the other temperatures and the glitch bench sweep only the codes near 2.70 V.
-     - the wall time that .ci/run prints (466 s on 8 cores for the whole of make check, tests and signoff run, on a clean clone)
+     - the wall time that .ci/run prints (466 s and 526 s on 8 cores for the whole of make check, tests and signoff run, in two clean-clone runs)
    * - DR12
      - The supply budget left out the low-supply pull-up of reset_logic.
      - Minor
