@@ -34,10 +34,39 @@ xcb want vrefraw deg deg sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps
 xna ref ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnb want ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* lift want with the supply
-* The comparator has no tail current before the mirror starts, so 32 fF to VDDIO
-* lifts want on every supply rise, including the recovery from a dip.
-xcw want vddio sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* lift want while the start-up is armed
+* armed_n follows VDDIO only while armed is low, which it is from a cold start and
+* after a supply collapse. A supply step while running leaves armed_n at vss, so
+* want and the injector stay quiet. The comparator has no tail current before the
+* mirror starts, so the 32 fF lift is what holds kick_n low until it decides.
+xcw want armed_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* armed latch
+* The inverter is skewed to a low threshold, so armed may lag a 10 ns supply step by
+* a volt without lifting armed_n. 100 fF to vss keeps armed low on a cold ramp.
+xai armed_n armed vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xan armed_n armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xak armed armed_n vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xca armed vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* set armed once the start-up lets go, from a mirror copy
+xas1 set pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xas2 armed kick_n set vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* follow VDDIO into peak, latched off once VDDIO collapses
+* The switch is on while VDDIO is healthy, so peak sits at VDDIO with no diode drop.
+* It tracks a 1 V/us fall, but lags a fall of tens of ns, and the detector then fires.
+xpf peak collapse vddio peak sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xcp peak vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* detect a collapse, an inverter run from peak with VDDIO as its input
+* Skewed to a low threshold: after a 3.6 to 2.4 V step the NMOS has 1.5 V of
+* overdrive against the PMOS's few hundred millivolts, so collapse stays low.
+xdp collapse vddio peak peak sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdn collapse vddio vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* re-arm on a collapse
+xar armed collapse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * pull kick_n low while want is high
 * W 10 L 1, because want reaches only about 0.8 V at ss, -40 C and 2.4 V.
