@@ -97,6 +97,12 @@ def peak(x, y, start, stop):
     return float(np.max(window(x, y, start, stop)[1]))
 
 
+def mean(x, y, start, stop):
+    """The time average of y over [start, stop], by the trapezoid rule."""
+    xs, ys = window(x, y, start, stop)
+    return float(np.trapezoid(ys, xs) / (stop - start))
+
+
 def time_below(x, y, level, start, stop):
     """How long y spends below level (a number or an array like y) inside [start, stop]."""
     x = np.asarray(x, dtype=float)

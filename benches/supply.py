@@ -2,18 +2,10 @@
 
 import os
 
-import numpy as np
-
 import measure
 
 START = 70e-6
 STOP = 100e-6
-
-
-def average(time, value, start, stop):
-    """The mean of value over [start, stop] by the trapezoid rule."""
-    xs, ys = measure.window(time, value, start, stop)
-    return float(np.trapezoid(ys, xs) / (stop - start))
 
 
 def supply_figures(table):
@@ -25,7 +17,7 @@ def supply_figures(table):
         reset = table[f"v(rst{name})"]
         if measure.value_at(time, reset, START) < 0.8 * measure.value_at(time, supply, START):
             raise measure.MeasureError(f"the {name} macro was not released at {START * 1e6:g} us")
-        figures[f"idd_{name}_ua"] = -1e6 * average(time, table[f"i(vsup{name})"], START, STOP)
+        figures[f"idd_{name}_ua"] = -1e6 * measure.mean(time, table[f"i(vsup{name})"], START, STOP)
     figures["idd_ua"] = max(figures["idd_io_ua"], figures["idd_core_ua"])
     return figures
 

@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 
 import brownout  # noqa: E402
+import codes  # noqa: E402
 import function_check  # noqa: E402
 import glitch  # noqa: E402
 import measure  # noqa: E402
@@ -272,16 +273,95 @@ def test_startup_picks_the_worst_event_in_both_orders():
 
 
 def test_glitch_counts_a_known_low_pulse():
-    time = np.linspace(0, 12e-6, 120001)
+    time = np.linspace(0, 30e-6, 300001)
     rail = np.full_like(time, 3.3)
-    reset = np.where((time > 5e-6) & (time < 5.04e-6), 0.0, 3.3)
+    reset = np.where((time > 15e-6) & (time < 15.04e-6), 0.0, 3.3)
     assert glitch.low_time({"scale": time, "v(vddio)": rail, "v(rst_n)": reset}) == pytest.approx(40e-9, abs=0.2e-9)
 
 
+def test_glitch_ignores_a_low_pulse_before_the_ripple():
+    time = np.linspace(0, 30e-6, 300001)
+    rail = np.full_like(time, 3.3)
+    reset = np.where((time > 5e-6) & (time < 5.04e-6), 0.0, 3.3)
+    assert glitch.low_time({"scale": time, "v(vddio)": rail, "v(rst_n)": reset}) == pytest.approx(0.0, abs=0.2e-9)
+
+
 def test_glitch_counts_the_whole_window_without_a_release():
-    time = np.linspace(0, 12e-6, 1201)
+    time = np.linspace(0, 30e-6, 3001)
     table = {"scale": time, "v(vddio)": np.full_like(time, 3.3), "v(rst_n)": np.zeros_like(time)}
-    assert glitch.low_time(table) == pytest.approx(10e-6)
+    assert glitch.low_time(table) == pytest.approx(20e-6)
+
+
+def ripple_record(steady, rippled, ratio=0.3):
+    time = np.linspace(0, 30e-6, 30001)
+    vref = np.where(time < 10e-6, steady, rippled) + 0.01 * np.sin(2 * np.pi * 20e6 * time)
+    rail = np.full_like(time, 3.3)
+    return {"scale": time, "v(vddio)": rail, "v(xdut.vref)": vref, "v(xdut.tap_io)": ratio * rail}
+
+
+def test_vref_shift_of_a_known_step_in_both_signs():
+    # 3 mV of VREF through a ratio of 0.3 is 10 mV at the trip
+    assert glitch.vref_shift(ripple_record(0.800, 0.797)) == pytest.approx(-0.010, abs=0.2e-3)
+    assert glitch.vref_shift(ripple_record(0.797, 0.800)) == pytest.approx(0.010, abs=0.2e-3)
+
+
+def test_vref_shift_uses_the_divider_ratio():
+    assert glitch.vref_shift(ripple_record(0.800, 0.797, ratio=0.15)) == pytest.approx(-0.020, abs=0.4e-3)
+
+
+def test_vref_shift_refuses_a_dead_divider():
+    with pytest.raises(measure.MeasureError):
+        glitch.vref_shift(ripple_record(0.8, 0.8, ratio=0.0))
+
+
+def test_vref_shift_fails_on_a_record_too_short():
+    table = ripple_record(0.8, 0.8)
+    short = {name: column[:20001] for name, column in table.items()}
+    with pytest.raises(measure.MeasureError):
+        glitch.vref_shift(short)
+
+
+# trim codes
+
+def code_tables(trips, ratio=0.3, vdd=3.3):
+    return {code: {"v(vddio)": np.array([vdd, vdd - 0.001]), "v(vref)": np.array([trip * ratio] * 2),
+                   "v(tap_io)": np.array([vdd * ratio] * 2)} for code, trip in trips.items()}
+
+
+def test_code_trips_refer_vref_through_the_divider():
+    trips = {code: 2.5 + 0.0213 * code for code in range(16)}
+    got = codes.code_trips(code_tables(trips, ratio=0.28))
+    assert got[5] == pytest.approx(trips[5], abs=1e-9)
+
+
+def test_code_figures_of_a_known_staircase_in_both_orders():
+    trips = {code: 2.5 + 0.021 * code for code in range(16)}
+    trips_wide = dict(trips)
+    for code in range(9, 16):
+        trips_wide[code] += 0.004
+    figures = codes.code_figures(trips_wide)
+    assert figures["span_mv"] == pytest.approx(319.0, abs=1e-6)
+    assert figures["step_max_mv"] == pytest.approx(25.0, abs=1e-6)
+    assert figures["step_min_mv"] == pytest.approx(21.0, abs=1e-6)
+    assert codes.code_figures(dict(reversed(list(trips_wide.items())))) == pytest.approx(figures)
+
+
+def test_code_figures_refuse_a_missing_code():
+    trips = {code: 2.5 + 0.021 * code for code in range(15)}
+    with pytest.raises(measure.MeasureError):
+        codes.code_figures(trips)
+
+
+def test_code_trips_refuse_a_dead_reference():
+    tables = code_tables({code: 2.5 + 0.021 * code for code in range(16)})
+    tables[3]["v(vref)"] = np.array([0.02, 0.02])
+    with pytest.raises(measure.MeasureError):
+        codes.code_trips(tables)
+
+
+def test_mean_of_a_known_ramp():
+    time = np.linspace(0, 10.0, 1001)
+    assert measure.mean(time, 2 * time, 2.0, 4.0) == pytest.approx(6.0)
 
 
 # function checker
