@@ -2,17 +2,19 @@ maktrip function over a supply cycle
 .include ../cells/bandgap.spice
 .include ../cells/maktrip.spice
 
-* VDDIO: up, 1 V/us steps between 3.3, 2.4 and 3.6 V, a brown-out dip,
-* down to 0 V, then slow holds at 1.2, 1.6, 2.0 and 2.3 V rising and falling
+* VDDIO: up, 1 V/us steps between 3.3, 2.4 and 3.6 V with fast steps from 2.4 to
+* 3.6 V and back in 10 ns and in 100 ns, a brown-out dip, down to 0 V, then slow holds
+* at 1.2, 1.6, 2.0 and 2.3 V rising and falling
 vsup supply 0 pwl(
-+ 0 0  3.3u 3.3  80u 3.3  80.9u 2.4  160u 2.4  161.2u 3.6  240u 3.6  240.3u 3.3
-+ 460u 3.3  461.4u 1.9  481.4u 1.9  482.8u 3.3  560u 3.3  563.3u 0  570u 0
-+ 571.2u 1.2  771.2u 1.2  771.6u 1.6  971.6u 1.6  972u 2.0  1172u 2.0  1172.3u 2.3  1372.3u 2.3
-+ 1372.6u 2.0  1572.6u 2.0  1573u 1.6  1773u 1.6  1773.4u 1.2  1973.4u 1.2  1974.6u 0  1980u 0)
++ 0 0  3.3u 3.3  80u 3.3  80.9u 2.4  120u 2.4  120.01u 3.6  150u 3.6  150.01u 2.4  180u 2.4
++ 180.1u 3.6  210u 3.6  210.1u 2.4  280u 2.4  281.2u 3.6  360u 3.6  360.3u 3.3
++ 580u 3.3  581.4u 1.9  601.4u 1.9  602.8u 3.3  680u 3.3  683.3u 0  690u 0
++ 691.2u 1.2  891.2u 1.2  891.6u 1.6  1091.6u 1.6  1092u 2.0  1292u 2.0  1292.3u 2.3  1492.3u 2.3
++ 1492.6u 2.0  1692.6u 2.0  1693u 1.6  1893u 1.6  1893.4u 1.2  2093.4u 1.2  2094.6u 0  2100u 0)
 rsup supply vddio 10
 
 * vccd: 1.80 V, a step to 1.40 V and back, then 1.50 V for the slow holds
-vcore core 0 pwl(0 1.80  300u 1.80  300.4u 1.40  380u 1.40  380.4u 1.80  560u 1.80  560.3u 1.50  1980u 1.50)
+vcore core 0 pwl(0 1.80  420u 1.80  420.4u 1.40  500u 1.40  500.4u 1.80  680u 1.80  680.3u 1.50  2100u 1.50)
 rcore core vccd 10
 
 * straps: one macro a range, default code 1000
@@ -32,7 +34,7 @@ cloadcore rstcore 0 1p
 set wr_singlescale
 set wr_vecnames
 save v(vddio) v(vccd) v(rstio) v(rstcore)
-tran 0.05u 1980u 0 1u
+tran 0.05u 2100u 0 1u
 wrdata function.txt v(vddio) v(vccd) v(rstio) v(rstcore)
 .endc
 .end

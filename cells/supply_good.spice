@@ -81,6 +81,15 @@ xrpd10 pd9 pd10 vss sky130_fd_pr__res_high_po_0p35 l=1000
 xrpd11 pd10 pd11 vss sky130_fd_pr__res_high_po_0p35 l=1000
 xrpd12 pd11 vss vss sky130_fd_pr__res_high_po_0p35 l=1000
 
+* clear good_raw when VDDIO collapses
+* good_raw is held as charge through a short interruption, and would read good when
+* VDDIO returns. The detector is the one of reset_logic and draws no current at rest.
+xpf peak collapse vddio peak sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xcp peak vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xdp collapse vddio peak peak sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdn collapse vddio vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnempty good_raw collapse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
 * buffer to a full level
 * The first inverter is long on both sides. good_raw tops out near I R, up to
 * 0.8 V under vddio, where a short pull-up would draw a crowbar current, and

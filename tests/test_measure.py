@@ -420,3 +420,103 @@ def test_loop_refuses_positive_feedback():
     table = {"scale": frequency, "gain": np.full_like(frequency, 100.0), "phase": np.full_like(frequency, 180.0)}
     with pytest.raises(measure.MeasureError, match="not negative"):
         loop.loop_figures(table)
+
+
+# interruptions
+
+def interrupt_record(runts=None, stuck_low=None):
+    """Both macros through the six interruptions; runts maps (range, event) to a runt length in s."""
+    import interrupt
+    runts = runts or {}
+    time = np.linspace(0, 680e-6, 136001)
+    points = interrupt.supply_points(3.3)
+    supply = np.interp(time, [p[0] for p in points], [p[1] for p in points])
+    table = {"scale": time}
+    for name in interrupt.RANGES:
+        vref = np.full_like(time, 0.75)
+        reset = np.where(time > 40e-6, 1.0, 0.0)
+        for number, start in enumerate(interrupt.event_starts()):
+            floor, length = interrupt.EVENTS[number]
+            back = start + 2 * interrupt.EDGE + length
+            # VREF drops during the event and climbs back over 10 us
+            dip = (time >= start) & (time < back)
+            vref = np.where(dip, 0.4, vref)
+            climb = (time >= back) & (time < back + 10e-6)
+            vref = np.where(climb, 0.4 + 0.35 * (time - back) / 10e-6, vref)
+            # rst_n falls with the event and is released 30 us after VDDIO returns
+            release = back + 30e-6
+            if stuck_low == (name, number):
+                release = start + interrupt.SPACING + 1e-6
+            reset = np.where((time >= start) & (time < release), 0.0, reset)
+            runt = runts.get((name, number))
+            if runt:
+                reset = np.where((time >= back + 50e-9) & (time < back + 50e-9 + runt), 1.0, reset)
+        table[f"v(vddio_{name})"] = supply
+        table[f"v(rst_{name})"] = reset * supply
+        table[f"v(x{name}.vref)"] = vref
+    return table
+
+
+def test_interrupt_clean_record_has_no_runt():
+    import interrupt
+    figures = interrupt.interrupt_figures(interrupt_record())
+    assert figures["runt_ns"] == 0
+    # VREF is within 1 % 9.9 us after VDDIO returns, and rst_n is released at 30 us
+    assert figures["margin_io_us"] == pytest.approx(30 - 10 * (1 - 0.01 * 0.75 / 0.35), abs=0.05)
+
+
+def test_interrupt_measures_a_known_runt():
+    import interrupt
+    figures = interrupt.interrupt_figures(interrupt_record({("io", 2): 150e-9}))
+    assert figures["runt_io_ns"] == pytest.approx(150, abs=6)
+    assert figures["runt_core_ns"] == 0
+    assert figures["runt_ns"] == pytest.approx(150, abs=6)
+
+
+def test_interrupt_picks_the_longest_runt_in_both_orders():
+    import interrupt
+    first = interrupt.interrupt_figures(interrupt_record({("io", 1): 100e-9, ("io", 4): 300e-9}))
+    second = interrupt.interrupt_figures(interrupt_record({("io", 1): 300e-9, ("io", 4): 100e-9}))
+    assert first["runt_io_ns"] == pytest.approx(300, abs=6)
+    assert second["runt_io_ns"] == pytest.approx(300, abs=6)
+
+
+def test_interrupt_picks_the_worse_range_in_both_orders():
+    import interrupt
+    first = interrupt.interrupt_figures(interrupt_record({("io", 0): 80e-9, ("core", 5): 240e-9}))
+    second = interrupt.interrupt_figures(interrupt_record({("io", 0): 240e-9, ("core", 5): 80e-9}))
+    assert first["runt_ns"] == pytest.approx(240, abs=6)
+    assert second["runt_ns"] == pytest.approx(240, abs=6)
+
+
+def test_interrupt_fails_when_the_macro_was_not_released():
+    import interrupt
+    with pytest.raises(measure.MeasureError, match="not released"):
+        interrupt.interrupt_figures(interrupt_record(stuck_low=("core", 2)))
+
+
+def test_interrupt_fails_on_a_short_record():
+    import interrupt
+    table = interrupt_record()
+    cut = table["scale"] < 500e-6
+    with pytest.raises(measure.MeasureError, match="record ends"):
+        interrupt.interrupt_figures({name: values[cut] for name, values in table.items()})
+
+
+def test_interrupt_fails_on_a_missing_column(tmp_path):
+    import interrupt
+    path = tmp_path / "interrupt.txt"
+    write_table(path, interrupt.COLUMNS[:-1], [[0, 1, 2, 3, 4, 5], [1, 1, 2, 3, 4, 5], [2, 1, 2, 3, 4, 5]])
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.read_table(str(path), interrupt.COLUMNS)
+
+
+def test_longest_above_of_two_pulses_in_both_orders():
+    import interrupt
+    time = np.linspace(0, 10e-6, 10001)
+    short_first = np.where((time > 1e-6) & (time < 2e-6), 1.0, 0.0) + np.where((time > 5e-6) & (time < 8e-6), 1.0, 0.0)
+    long_first = np.where((time > 1e-6) & (time < 4e-6), 1.0, 0.0) + np.where((time > 6e-6) & (time < 7e-6), 1.0, 0.0)
+    assert interrupt.longest_above(time, short_first, 0.5, 0, 10e-6) == pytest.approx(3e-6, abs=2e-9)
+    assert interrupt.longest_above(time, long_first, 0.5, 0, 10e-6) == pytest.approx(3e-6, abs=2e-9)
+    # a pulse cut by the window counts from the window's edge
+    assert interrupt.longest_above(time, long_first, 0.5, 3e-6, 10e-6) == pytest.approx(1e-6, abs=2e-9)
