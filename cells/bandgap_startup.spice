@@ -10,26 +10,20 @@ xl3 l3 pbias l2 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 
 xl4 vbe pbias l3 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xqr vss vss vbe sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* bias the comparator tail from the mirror, 35 nA at tt
-xt1 t1 pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xt2 t2 pbias t1 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xt3 t3 pbias t2 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xt4 tail pbias t3 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* bias the comparator tail from the mirror, 0.14 uA at tt
+* A weaker tail took 5 us at ss, -40 C to charge the tail node and the resistor
+* below it once the core came alive, and the push ran on meanwhile, so VREF rose to 1.8 V.
+xt1 tail pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * compare vrefraw with vbe, wells on the sources
-* The 7 MOhm in the vrefraw leg drops half the tail current, 0.12 V at nominal, so
+* The 1.72 MOhm in the vrefraw leg drops half the tail current, 0.12 V at nominal, so
 * the start-up lets go once the current share p meets p (0.75 V + 0.12 V) > vbe.
 * Because vbe is a V_BE, the release follows the dead zone edge: 66 % of nominal at
 * 27 C, 84 % at -40 C and 37 % at 125 C, alike at tt, ss and ff. W 2 L 4 keeps the
 * offset to a few millivolts against the 0.15 V or more that the pair sees at nominal.
 xca ref vbe tail tail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xrd0 tail dg1 vss sky130_fd_pr__res_high_po_0p35 l=1000
-xrd1 dg1 dg2 vss sky130_fd_pr__res_high_po_0p35 l=1000
-xrd2 dg2 dg3 vss sky130_fd_pr__res_high_po_0p35 l=1000
-xrd3 dg3 dg4 vss sky130_fd_pr__res_high_po_0p35 l=1000
-xrd4 dg4 dg5 vss sky130_fd_pr__res_high_po_0p35 l=1000
-xrd5 dg5 dg6 vss sky130_fd_pr__res_high_po_0p35 l=1000
-xrd6 dg6 deg vss sky130_fd_pr__res_high_po_0p35 l=1000
+xrd0 tail dg1 vss sky130_fd_pr__res_high_po_0p35 l=860
+xrd1 dg1 deg vss sky130_fd_pr__res_high_po_0p35 l=860
 xcb want vrefraw deg deg sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xna ref ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnb want ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58

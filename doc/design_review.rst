@@ -82,3 +82,18 @@ The plan was reviewed before design work, from the specification and the plan al
      - Serious
      - The function profile holds VDDIO for 200 us at 1.2, 1.6, 2.0 and 2.3 V, rising and falling, with vccd at 1.50 V, and requires rst_n asserted throughout on both macros. supply_good reads the bandgap current against a reference of its own.
      - function and function_typical
+   * - DR18
+     - At slow_cold the power-up left VREF near 0 V for 3 us after the ramp, overshot to 1.8 V and released 42.8 us after the ramp, and at 125 C the start-up lets go at 37 % of nominal, near the dead-zone edge at about 32 %. No mismatch run covered 125 C.
+     - Minor
+     - The start-up comparator runs on four times the tail current with a quarter of the resistance, so it lets go about 6 us sooner at slow_cold, and the release delay is about 21 us instead of 24 us (doc/failures/bandgap_startup-slow-release.md). The overshoot remains.
+     - the own rows powerup_release_margin (at most 40 us at every corner) and startup_cold_mismatch, now at -40 and 125 C
+   * - DR19
+     - Core range, vccd at 1.80 V, VDDIO stepping from 2.4 to 3.6 V in 10 ns at 125 C asserted rst_n for about 29 us (tt) and 43 us (ff, high resistors and capacitors), because the start-up's lift capacitor kicked the bandgap on every rising edge.
+     - Serious
+     - The start-up is armed only from a cold start or after a VDDIO collapse, by a latch and a zero-bias collapse detector (doc/failures/bandgap_startup-fast-step-reset.md).
+     - function at every corner, whose profile now holds fast steps in 10 ns and 100 ns; the ff high-resistance crossing in doc/crossings.rst
+   * - DR20
+     - VDDIO range, tt, 27 C, VDDIO at 0 V for 100 ns: rst_n came back released while VREF was 0.44 to 0.88 V, because the released state is held as charge.
+     - Serious
+     - supply_good, deglitch, release_timer and reset_logic each clear their state on a VDDIO collapse with a detector that draws no current, and reset_logic holds rst_n asserted until its own RC has refilled (doc/failures/release-runt-after-interruption.md).
+     - the own row interrupt_clear at every corner (interruptions of 0.1, 0.3 and 1 us to 0 V and to 0.5 V)

@@ -511,6 +511,12 @@ def test_interrupt_fails_on_a_missing_column(tmp_path):
         measure.read_table(str(path), interrupt.COLUMNS)
 
 
+def test_interrupt_refuses_garbled_output():
+    import interrupt
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_table(os.path.join(CASES, "garbled_wrdata.txt"), interrupt.COLUMNS)
+
+
 def test_longest_above_of_two_pulses_in_both_orders():
     import interrupt
     time = np.linspace(0, 10e-6, 10001)
