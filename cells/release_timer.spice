@@ -25,7 +25,7 @@ xndis ramp enable_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.
 * empty the capacitor when VDDIO collapses
 * The 5 pF keeps its charge through a short interruption, so the delay would not
 * start again. W 4 empties it from 3.6 V within the 100 ns interruption. The
-* detector is the one of reset_logic and draws no current at rest.
+* detector is a copy of the one in reset_logic and draws no current at rest.
 xpf peak collapse vddio peak sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xcp peak vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xdp collapse vddio peak peak sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -33,9 +33,10 @@ xdn collapse vddio vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 
 xnempty ramp collapse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * threshold, the charge current into 4.2 Mohm
-* The delay is R C, so the pbias current cancels to first order. 4.2 Mohm gives about
-* 21 us, short enough that the power-up release at ss, -40 C with high R and C stays
-* well inside 40 us, while every release still follows a settled reference by 14 us or more.
+* The delay is R C, so the pbias current cancels to first order. 4.2 Mohm gives 22 us
+* at tt, short enough that the power-up release at ss, -40 C with high R and C stays
+* well inside 40 us, while every release still follows a settled reference by 10 us or
+* more at the corners and their crossings.
 xpthr threshold pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xrthr1 threshold thr1 vss sky130_fd_pr__res_high_po_0p35 l=1050
 xrthr2 thr1 thr2 vss sky130_fd_pr__res_high_po_0p35 l=1050

@@ -83,7 +83,8 @@ xrpd12 pd11 vss vss sky130_fd_pr__res_high_po_0p35 l=1000
 
 * clear good_raw when VDDIO collapses
 * good_raw is held as charge through a short interruption, and would read good when
-* VDDIO returns. The detector is the one of reset_logic and draws no current at rest.
+* VDDIO returns. The detector is a copy of the one in reset_logic and draws no
+* current at rest.
 xpf peak collapse vddio peak sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xcp peak vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xdp collapse vddio peak peak sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58

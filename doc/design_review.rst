@@ -85,7 +85,7 @@ The plan was reviewed before design work, from the specification and the plan al
    * - DR18
      - At slow_cold the power-up left VREF near 0 V for 3 us after the ramp, overshot to 1.8 V and released 42.8 us after the ramp, and at 125 C the start-up lets go at 37 % of nominal, near the dead-zone edge at about 32 %. No mismatch run covered 125 C.
      - Minor
-     - The start-up comparator runs on four times the tail current with a quarter of the resistance, so it lets go about 6 us sooner at slow_cold, and the release delay is about 21 us instead of 24 us (doc/failures/bandgap_startup-slow-release.md). The overshoot remains.
+     - The start-up comparator runs on four times the tail current with a quarter of the resistance, so it lets go about 6 us sooner at slow_cold, and the release delay is 22 us at tt instead of 25 us (doc/failures/bandgap_startup-slow-release.md). The overshoot remains.
      - the own rows powerup_release_margin (at most 40 us at every corner) and startup_cold_mismatch, now at -40 and 125 C
    * - DR19
      - Core range, vccd at 1.80 V, VDDIO stepping from 2.4 to 3.6 V in 10 ns at 125 C asserted rst_n for about 29 us (tt) and 43 us (ff, high resistors and capacitors), because the start-up's lift capacitor kicked the bandgap on every rising edge.

@@ -45,25 +45,27 @@ Each cell is a hand-written SPICE subcircuit in cells/, with the reason for each
 
 ## Results
 
-The table gives the figures of the schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads. Each figure comes from `signoff sim signoff/maktrip.toml BENCH --corner CORNER` for the bench and corner named, on the cells of commit 188e500. The whole `make check` of that commit, run by .ci/run on a clean clone, gave the same worst value for every row (its signoff run samples mismatch at tt only, so the spread columns of slow_cold and fast_hot come from `signoff sim` alone). Nothing is drawn yet, so no figure comes from an extracted layout, and the model is not built yet. doc/benches.rst defines every figure.
+The table gives the figures of the schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads. Each figure comes from `signoff sim signoff/maktrip.toml BENCH --corner CORNER` for the bench and corner named, on the cells of commit 188e500. The whole `make check` of that commit, run by .ci/run on a clean clone, gave the same worst value for every row (its signoff run samples mismatch at tt only, so the spread columns of slow_cold and fast_hot come from `signoff sim` alone). Figures marked * come instead from `signoff sim` on the cells of commit cb4fd76, which clear the release path on a VDDIO collapse and speed up the start-up. Only those rows were run again on those cells, and at the corners shown; `make check` was not run on them. Nothing is drawn yet, so no figure comes from an extracted layout, and the model is not built yet. doc/benches.rst defines every figure.
 
 | Row | Limit | tt (3.3 V, 27 C) | slow_cold (ss, 2.4 V, -40 C) | fast_hot (ff, 3.6 V, 125 C) | Bench |
 |---|---|---|---|---|---|
-| function_typical, function (errors) | 0 | 0 | 0 | 0 | function |
+| function_typical, function (errors) * | 0 | 0 | 0 | 0 | function |
 | spread_io, mean ±3 sigma of 30 samples (V) | 2.58 to 2.82 | 2.606 to 2.807 | 2.584 to 2.793 | 2.616 to 2.815 | trip_io |
 | spread_core, mean ±3 sigma of 30 samples (V) | 1.529 to 1.671 | 1.544 to 1.665 | 1.530 to 1.656 | 1.550 to 1.670 | trip_core |
-| hysteresis_io (mV) | 25 to 60 | 42.9 | 43.2 | 42.2 | trip_io |
+| hysteresis_io (mV) | 25 to 60 | 42.9 (42.5 *) | 43.2 | 42.2 | trip_io |
 | hysteresis_core (mV) | 25 to 60 | 41.1 | 41.6 | 41.9 | trip_core |
-| assert_delay (us) | at most 5 | 1.35 | 1.66 | 1.19 | brownout |
-| assert_hold (V) | at most 0.48 | 0.000003 | 0.0000005 | 0.000003 | brownout |
-| powerup_hold (V) | at most 0.24 | 0.000006 | 0.000008 | 0.000005 | powerup |
-| powerup_qualified (us) | at least 0 | 22.8 | 25.7 | 17.8 | powerup |
-| powerup_release (us) | at most 50 | 35.8 | 42.8 | 31.2 | powerup |
-| supply_current (uA) | at most 20 | 11.7 | | | supply |
+| assert_delay (us) * | at most 5 | 1.31 | 1.58 | 1.26 | brownout |
+| assert_hold (V) * | at most 0.48 | 0.00000006 | 0.00000009 | 0.0000002 | brownout |
+| powerup_hold (V) * | at most 0.24 | 0.000005 | 0.000006 | 0.000006 | powerup |
+| powerup_qualified (us) * | at least 0 | 17.1 | 22.4 | 15.4 | powerup |
+| powerup_release (us) * | at most 50 | 29.7 | 33.6 | 27.2 | powerup |
+| powerup_release_margin, own row (us) * | at most 40 | 29.7 | 33.6 | 27.2 | powerup |
+| supply_current (uA) * | at most 20 | 11.8 | | | supply |
 | loop_stability (degrees) | at least 45 | 81.3 | 78.9 | 84.9 | loop |
-| bandgap_startup (us) | at most 40 | 15.2 | 20.4 | 14.9 | startup |
-| startup_cold_mismatch, 30 samples at -40 C (us) | at most 40 | 13.4 | 20.8 | 11.1 | startup |
-| ripple_immunity (ns) | 0 | 0 | 0 | 0 | glitch |
+| bandgap_startup (us) * | at most 40 | 15.0 | 20.3 | 13.6 | startup |
+| startup_cold_mismatch, 30 samples at -40 C and at 125 C (us) | at most 40 | 13.2 and 16.7 * | 20.8 (-40 C only) | 11.1 (-40 C only) | startup |
+| ripple_immunity (ns) | 0 | 0 (0 *) | 0 | 0 | glitch |
+| interrupt_clear, own row (ns) * | 0 | 0 | 0 | 0 | interrupt |
 | trip_io_trimmed, at -40, 27 and 125 C (V) | 2.65 to 2.75 | 2.671, 2.687, 2.694 | 2.675, 2.692, 2.699 | 2.683, 2.704, 2.717 | trim |
 | trip_core_trimmed, at -40, 27 and 125 C (V) | 1.565 to 1.635 | 1.583, 1.593, 1.597 | 1.584, 1.594, 1.599 | 1.590, 1.603, 1.611 | trim |
 | trim_span, at 27 C (mV) | at least 320 | 325.0 | 325.0 | 326.8 | trim |
@@ -83,6 +85,7 @@ The project needs ngspice, the SKY130 kit under $PDK_ROOT (sky130A), Python 3 wi
 ```
 make          # simulate the whole macro at the typical corner (the function bench)
 make check    # run the tests, then signoff run on each configuration in signoff/
+make crossings  # each block's shortest bench at the corner crossings, outside CI
 ```
 
 `make blocks` runs the block benches of benches/blocks/ at tt, 27 C, 3.3 V through scripts/blocksim, which also takes a corner, temperature, supply and seed for a single bench (`scripts/blocksim benches/blocks/bandgap_supply.sp -c ss -t -40 -v 2.4`).
@@ -92,3 +95,4 @@ make check    # run the tests, then signoff run on each configuration in signoff
 - doc/benches.rst defines every bench and figure.
 - doc/design_review.rst keeps the review of the plan: each failing case, its severity, the fix and the run that covers it.
 - doc/failures/ holds a note for each design failure met so far, with its cause and fix.
+- doc/crossings.rst gives the corner crossings that `make crossings` runs outside CI, and their results.

@@ -23,9 +23,9 @@ Each attempt is a `signoff sim` run of powerup (schematic) at the three corners,
 
 Attempt 3. The start-up comparator tail is one W 0.5 L 20 copy, four times the current, with a quarter of the resistance below it (two segments of l = 860), so the release point is unchanged: 65.7 % of nominal at tt, 27 C, 82.6 % at ss, -40 C, 2.4 V and 36.9 % at ff, 125 C, 3.6 V (benches/blocks/bandgap_release.sp, build/blocks/start-release-*), against 65.7, 84.5 and 37.3 % before. The start-up now draws 174 to 197 nA at rest instead of 64 to 78 nA. startup.settle_us reads 15.0 us at tt and 20.3 us at slow_cold.
 
-The release timer's threshold resistor is 4.2 MOhm, so the delay is about 21 us at tt instead of 24 us. The release still waits for the reference: powerup.release_margin_us is 17.1, 22.4 and 15.4 us at tt, slow_cold and fast_hot, and the least release margin of the interrupt bench is 17.3, 21.9 and 14.6 us.
+The release timer's threshold resistor is 4.2 MOhm, so the delay is 22.0 us at tt instead of 25.0 us (benches/blocks/release_timer.sp, build/blocks/release_timer-final and release_timer-main). The release still waits for the reference: powerup.release_margin_us is 17.1, 22.4 and 15.4 us at tt, slow_cold and fast_hot, and the least release margin of the interrupt bench is 17.3, 21.9 and 14.6 us.
 
-The own row powerup_release_margin holds release_us to 40 us at every corner, which leaves 6.4 us at slow_cold.
+The own row powerup_release_margin holds release_us to 40 us at every corner, which leaves 6.4 us at slow_cold. At the crossing of ff transistors with high resistors and capacitors at 125 C and 2.4 V it reads 42.0 us and misses (doc/failures/crossing-ff-highrc-hot.md).
 
 ## Open points
 

@@ -1,0 +1,16 @@
+# Late core-range assert and late release at ff, high R and C, 125 C, 2.4 V
+
+## Case
+
+The crossing ff_highrc_hot_2v4 of doc/crossings.rst (ff transistors, high resistors and capacitors, 125 C, 2.4 V, schematic, build/crossings) misses two rows on the cells of commit cb4fd76.
+
+- function reads 11 errors, all on the core-range macro in the brown-out dip of the profile. VDDIO falls at 1 V/us from 3.3 V to 1.9 V and passes 2.0 V at 581.3 us. The checker wants rst_n asserted 5 us later. It falls below 20 % of VDDIO at 587.4 us, 1.1 us late. The same profile on the cells of main asserts it at 586.6 us (3 errors), so the case was already close before the release path changed.
+- powerup reads release_us 42.0 us against the own row powerup_release_margin (at most 40 us). The specification's 50 us (powerup_release) is met, and the release comes 25.5 us after the reference is within 1 %. startup.settle_us is 24.9 us at this crossing, the longest of all corners and crossings, and the release delay is longest with high resistors and capacitors.
+
+## Cause
+
+Not investigated yet. On the core range with vccd good, only supply_good asserts rst_n in the dip, so its reaction to a starving replica leg at 125 C with high resistors sets the first case. The second case adds the slow hot start-up to the longest release delay.
+
+## Status
+
+Not mended. A shorter release delay would meet the 40 us here at the cost of the release margin elsewhere (11.1 us at ss_lowrc_cold_3v6 now), so it was not taken without a look at the hot start-up first.
