@@ -9,8 +9,10 @@ The crossing ff_highrc_hot_2v4 of doc/crossings.rst (ff transistors, high resist
 
 ## Cause
 
-Not investigated yet. On the core range with vccd good, only supply_good asserts rst_n in the dip, so its reaction to a starving replica leg at 125 C with high resistors sets the first case. The second case adds the slow hot start-up to the longest release delay.
+On the core range with vccd good, only supply_good asserts rst_n in the dip. A probe of the dip alone on the core-range macro at this crossing (schematic, build/scratch/dip-ffh) shows that supply_good's threshold has fallen to about 1.95 V. At 1.9 V its two branch voltages differ by only 6 mV (node1 0.442 V, node2 0.436 V), so the pair, on its 0.12 uA tail, takes about 5 us to pull decide from 1.17 V down to the 0.5 V at which bad rises. good falls at 86.9 us, 5.5 us after the dip reaches 1.9 V. doc/failures/supply_good-hot-threshold.md gives a turn-on between 2.04 and 2.31 V over the three locked corners, and the function profile expects the turn-off at 2.0 V or above. At this crossing the turn-off lies near 1.95 V.
+
+The second case adds the slow hot start-up to the longest release delay. It was not probed further.
 
 ## Status
 
-Not mended. A shorter release delay would meet the 40 us here at the cost of the release margin elsewhere (11.1 us at ss_lowrc_cold_3v6 now), so it was not taken without a look at the hot start-up first.
+Not mended. Raising supply_good's threshold by 50 mV would leave too little room at slow_cold, where the turn-on sits near 2.31 V and must stay below 2.35 V, so the spread of the threshold itself must shrink first. A shorter release delay would meet the 40 us here at the cost of the release margin elsewhere (11.1 us at ss_lowrc_cold_3v6 now), so it was not taken without a look at the hot start-up first.
