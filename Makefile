@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 
-.PHONY: all sim taps test check blocks clean
+.PHONY: all sim taps layout test check blocks clean
 
 # simulate the whole macro at the typical corner
 all: sim
@@ -16,11 +16,24 @@ sim: taps
 taps:
 	$(PYTHON) cells/bandgap_core.py
 
+# draw the bandgap core and plot it
+layout: build/layout/bandgap_core.gds doc/bandgap_core_layout.png
+
+build/layout/bandgap_core.gds: layout/bandgap_core.tcl cells/bandgap_core.spice
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/bandgap_core.tcl > build/layout/bandgap_core.log 2>&1 || { tail -20 build/layout/bandgap_core.log; exit 1; }
+	grep "^bandgap_core.tcl:" build/layout/bandgap_core.log
+	test -s $@
+
+doc/bandgap_core_layout.png: build/layout/bandgap_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 # tests, then every sign-off configuration whole
-check: taps test
+check: taps layout test
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

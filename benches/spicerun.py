@@ -17,8 +17,13 @@ def environment(name):
     return value
 
 
-def include_lines():
-    """The kit models, the leaf cells and the parents, as .include cards."""
+def include_lines(paths=None):
+    """The kit models, the leaf cells and the parents, as .include cards, or the given files."""
+    if paths is not None:
+        for path in paths:
+            if not os.path.isfile(path):
+                raise measure.MeasureError(f"{path} is missing")
+        return [f'.include "{path}"' for path in paths]
     lines = []
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         path = environment(name)
@@ -33,13 +38,13 @@ def include_lines():
     return lines
 
 
-def run_deck(folder, name, title, body, control):
+def run_deck(folder, name, title, body, control, includes=None):
     """Write name.sp in folder, run ngspice on it, and return the log's text."""
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write(title + "\n")
-        handle.write("\n".join(include_lines()) + "\n")
+        handle.write("\n".join(include_lines(includes)) + "\n")
         handle.write(body.strip() + "\n")
         handle.write(".control\nset wr_singlescale\nset wr_vecnames\n")
         handle.write("\n".join(control) + "\n.endc\n.end\n")

@@ -5,8 +5,6 @@ xtrim vddio vss trim0 trim1 trim2 trim3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t1
 xamp vddio vss ea tsel pbias pbias eb vrefraw vref o1 bandgap_amp
 xstart vddio vss pbias vrefraw o1 bandgap_startup
 
-* wire loads, dropped once the cell is drawn
-cw_ea ea vss 10f
+* wire load between the tap tree and the amplifier, dropped once they are drawn
 cw_tsel tsel vss 15f
-cw_vrefraw vrefraw vss 10f
 .ends bandgap

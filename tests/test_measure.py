@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 
 import brownout  # noqa: E402
 import codes  # noqa: E402
+import core  # noqa: E402
 import function_check  # noqa: E402
 import glitch  # noqa: E402
 import measure  # noqa: E402
@@ -420,3 +421,31 @@ def test_loop_refuses_positive_feedback():
     table = {"scale": frequency, "gain": np.full_like(frequency, 100.0), "phase": np.full_like(frequency, 180.0)}
     with pytest.raises(measure.MeasureError, match="not negative"):
         loop.loop_figures(table)
+
+
+# bandgap core, drawn against schematic
+
+def test_largest_shift_keeps_its_sign_in_both_orders():
+    schematic = {"ea": 0.66, "eb": 0.67, "t7": 0.663}
+    drawn = {"ea": 0.6601, "eb": 0.6698, "t7": 0.663}
+    assert core.largest_shift(drawn, schematic) == ("eb", pytest.approx(-0.0002, abs=1e-12))
+    drawn["ea"] = 0.6603
+    assert core.largest_shift(drawn, schematic) == ("ea", pytest.approx(0.0003, abs=1e-12))
+    reverse = {port: drawn[port] for port in reversed(list(drawn))}
+    assert core.largest_shift(reverse, schematic) == ("ea", pytest.approx(0.0003, abs=1e-12))
+
+
+def test_largest_shift_refuses_a_missing_port():
+    with pytest.raises(measure.MeasureError):
+        core.largest_shift({"ea": 0.66}, {"ea": 0.66, "t7": 0.663})
+    with pytest.raises(measure.MeasureError):
+        core.largest_shift({}, {})
+
+
+def test_core_run_refuses_a_dead_emitter(tmp_path, monkeypatch):
+    rows = [[0.0] + [0.01] * len(core.PORTS), [1e-9] + [0.01] * len(core.PORTS)]
+    write_table(tmp_path / "drawn.txt", [f"v({port})" for port in core.PORTS], rows)
+    monkeypatch.setattr(core.spicerun, "run_deck", lambda *args, **kwargs: "")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "drawn.txt"))
+    with pytest.raises(measure.MeasureError):
+        core.core_run(str(tmp_path), "drawn", str(tmp_path / "drawn.txt"))
