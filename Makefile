@@ -1,6 +1,7 @@
 # maktrip build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 
@@ -21,9 +22,10 @@ layout: build/layout/bandgap_core.gds doc/bandgap_core_layout.png
 
 build/layout/bandgap_core.gds: layout/bandgap_core.tcl cells/bandgap_core.spice
 	mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  layout/bandgap_core.tcl > build/layout/bandgap_core.log 2>&1 || { tail -20 build/layout/bandgap_core.log; exit 1; }
-	grep "^bandgap_core.tcl:" build/layout/bandgap_core.log
+	  layout/bandgap_core.tcl < /dev/null > build/layout/bandgap_core.log 2>&1 || { tail -20 build/layout/bandgap_core.log; exit 1; }
+	grep "^bandgap_core.tcl:\|^Error" build/layout/bandgap_core.log
 	test -s $@
 
 doc/bandgap_core_layout.png: build/layout/bandgap_core.gds layout/plot.py
