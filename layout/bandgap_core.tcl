@@ -167,7 +167,7 @@ load bandgap_core
 drc off
 box values 0 0 0 0
 
-# Terminals: net -> list of {block side x y}
+# Collect the terminals of each net as {block side x y}
 set terminals [dict create]
 proc add_terminal {net block side x y} {
     global terminals
@@ -216,7 +216,7 @@ dict for {slot unit} $units {
     }
 }
 
-# Tie the array's outer collector ring to the guard ring in li
+# Tie the left collector rings to the guard ring in li
 set ring_left [expr {$array_x - $ring_margin}]
 for {set row 0} {$row < 3} {incr row} {
     set y [expr {$array_y + $row * $pnp_pitch}]
@@ -328,7 +328,7 @@ foreach {label order} $rows {
     }
 }
 
-# Global channels above and below everything
+# Stack the global channels above and below the rows
 set most_top 0
 set lowest 0.0
 dict for {label extent} $row_extents {

@@ -449,3 +449,11 @@ def test_core_run_refuses_a_dead_emitter(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "drawn.txt"))
     with pytest.raises(measure.MeasureError):
         core.core_run(str(tmp_path), "drawn", str(tmp_path / "drawn.txt"))
+
+
+def test_core_includes_name_the_given_files_and_refuse_a_missing_one(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("* core\n")
+    assert core.spicerun.include_lines([str(netlist)]) == [f'.include "{netlist}"']
+    with pytest.raises(measure.MeasureError):
+        core.spicerun.include_lines([str(tmp_path / "missing.spice")])
