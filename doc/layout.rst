@@ -15,7 +15,7 @@ The GDS is written to build/layout/bandgap_core.gds and is never committed. ``ma
 Floorplan
 ---------
 
-The cell measures 418.6 um by 120.1 um (50,256 um2, the figure bandgap_core.area_um2 of the sign-off). Every block sits inside one p+ substrate guard ring, and every resistor row has its top edge at the same height.
+The cell measures 418.6 um by 120.1 um (50,256 um2, the figure bandgap_core.area_um2 of the sign-off). Every block sits inside one p+ substrate guard ring, and every resistor row has its top edge at the same height. The string runs backwards from the array, so e2 and eb are short wires, because near the start-up dead zone these nodes are charged by a few nA (doc/failures/bandgap_core-layout-startup.md).
 
 .. list-table::
    :header-rows: 1
@@ -27,18 +27,18 @@ The cell measures 418.6 um by 120.1 um (50,256 um2, the figure bandgap_core.area
    * - pnp array
      - 0 to 19.6
      - 3 by 3 units at a pitch of 6.44 um, Q1 at the centre and the eight Q2 units around it
-   * - R2a and R2b row
-     - 21.4 to 224
-     - 50 units of R2a and 49 of R2b, alternating, with a dummy at each end
-   * - R3 row
-     - 226 to 288
-     - 29 units with a dummy at each end
    * - PTAT string row
-     - 290 to 413
-     - The 5.73 um segments from eb down to rb in order, then the four 1.41 um units of the string bottom, with a dummy at each end
+     - 21.4 to 145
+     - The four 1.41 um units of the string bottom from e2, then the 5.73 um segments from t15 up to eb, with a dummy at each end
+   * - R2b and R2a row
+     - 147 to 350
+     - 49 units of R2b and 50 of R2a, alternating from eb and ea, with a dummy at each end
+   * - R3 row
+     - 351 to 413
+     - 29 units with a dummy at each end
    * - Channels
      - full width
-     - Metal3 tracks above and below the rows for the ports and e2, and vss tracks tied to the guard ring
+     - Metal3 tracks above and below the rows for ea, eb and e2, and vss tracks tied to the guard ring
 
 Every resistor unit of R2a, R2b, R3 and the string bottom is the same 1.41 um by 103.0 um device at a pitch of 2.01 um. The tap segments are 5.73 um wide at a pitch of 6.33 um. A dummy has the size of the device beside it and all three terminals on vss.
 
@@ -47,7 +47,7 @@ Matching
 
 Q1 is one unit at the centre of the array and Q2 is the eight units around it, so both share one centroid and a linear gradient in either axis cancels in the 1:8 ratio. The Q2 emitters are strapped in metal1 to their neighbours around the ring, and each emitter net leaves the array by one via on the side where its resistors are wired. The base and collector rings of every unit are tied together in li, and the collector rings of the left column to the guard ring.
 
-R2a and R2b alternate unit by unit, so the 2 % start direction between them is set by the count of units (50 against 49) and not by a gradient. R2, R3 and the string bottom are built from the same unit, so their ratios do not depend on the sheet or end resistance. Series units are joined at the top and bottom of the row in turn, by metal1 stubs and a metal2 link that spans at most two units. The tap segments lie in tap order and alternate in direction, so each tap leaves on a metal1 stub to its own metal3 track above or below the rows.
+R2a and R2b alternate unit by unit, so the 2 % start direction between them is set by the count of units (50 against 49) and not by a gradient. R2, R3 and the string bottom are built from the same unit, so their ratios do not depend on the sheet or end resistance. Series units are joined at the top and bottom of the row in turn, by metal1 stubs and a metal2 link that spans at most two units and runs just under or over its own devices. The tap segments lie in tap order and alternate in direction, so each tap joins its two segments by a short link at the top or bottom of the string, where its port label sits.
 
 Verification
 ------------
@@ -71,7 +71,7 @@ The core bench (benches/core.py) feeds 1.08 uA, the branch current at 27 C, into
    * - LVS, Magic and netgen
      - 158 devices and 20 ports match
    * - Extracted wiring
-     - 510 fF, capacitance only
+     - 345 fF, capacitance only (ea 17.8 fF, eb 6.4 fF, e2 19.8 fF, each tap about 4 fF)
    * - core_port_shift, tt / slow_cold / fast_hot
      - -0.016 / -0.017 / -0.014 mV (vrefraw), within ±0.3 mV
    * - Verdict
@@ -106,8 +106,10 @@ signoff/maktrip.toml lists bandgap_core with its layout and parasitics = "c", so
      - 2.7519
      - -0.1 mV
    * - trip_io.hysteresis_mv (mV)
-     - 42.83
+     - 42.86
      - 42.72
-     - 0.11 mV
+     - 0.14 mV
 
-These come from ``signoff sim signoff/maktrip.toml trip_io --corner tt -j 1``, with and without ``--schematic``. The 30 mismatch samples of that run differ between the two (sigma of falling_v 24.6 mV against 30.5 mV), because the extracted netlist lists the devices in another order and so draws other mismatch values.
+These come from ``signoff sim signoff/maktrip.toml trip_io --corner tt``, with and without ``--schematic``. The 30 mismatch samples of that run differ between the two (sigma of falling_v 24.8 mV against 30.5 mV), because the extracted netlist lists the devices in another order and so draws other mismatch values.
+
+The start-up is the bench that the core's wiring moves most. At tt with 30 mismatch samples at -40 C (the row startup_cold_mismatch, at most 40 us), ``signoff sim signoff/maktrip.toml startup --corner tt`` gives settle_us from 14.4 to 16.7 us with the extracted core, against 14.2 to 14.9 us on the schematic.

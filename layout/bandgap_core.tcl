@@ -6,10 +6,12 @@ set gds_path build/layout/bandgap_core.gds
 if {[info exists env(CORE_GDS)]} {set gds_path $env(CORE_GDS)}
 
 # Rows of resistor families, left to right
+# The string runs backwards from e2 beside the pnp array to eb beside R2b, so that
+# e2 and eb, which the loop charges slowly at start-up, stay short.
 set row_rules {
-    interleave {r2a r2b}
+    reverse {rtop rs rb}
+    interleave {r2b r2a}
     sequence {r3}
-    sequence {rtop rs rb}
 }
 
 # Pitches and gaps in um
@@ -148,6 +150,8 @@ foreach {mode names} $row_rules {
     set order {}
     if {$mode eq "sequence"} {
         set order [concat {*}$members]
+    } elseif {$mode eq "reverse"} {
+        set order [lreverse [concat {*}$members]]
     } else {
         for {set index 0} {[llength $order] < [llength [concat {*}$members]]} {incr index} {
             foreach list $members {
@@ -379,7 +383,9 @@ dict for {net list} $terminals {
             if {$side eq "top"} {
                 set track_y [expr {$local_pitch * ($track + 1)}]
             } else {
-                set track_y [expr {[lindex [dict get $row_extents $block] 2] - $local_pitch * ($track + 1)}]
+                # Run a bottom link just under its own devices, which in the string row end at several heights
+                set heads [lmap terminal [dict get $terminals $net] {lindex $terminal 3}]
+                set track_y [expr {[tcl::mathfunc::min {*}$heads] - 1.08 - $local_pitch * ($track + 1)}]
             }
             vline metal1 $x $y $track_y $stub_width
             via1 $x $track_y
