@@ -15,23 +15,37 @@ xm3b vrefraw pbias m3 vddio sky130_fd_pr__pfet_g5v0d10v5 w=9.5 l=20 as=2.755 ad=
 xtail cs pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=20 as=0.928 ad=0.928 ps=6.98 pd=6.98
 
 * input pair, wells on the common source
-* 700 um2 a side for 0.7 mV offset sigma. W/L 1.75 keeps the pair in weak inversion, which
-* saves the headroom that the 0.78 V input leaves at 2.4 V, ss, -40 C.
+* Each side is two parallel stacks of two W 70 L 20 devices, 5600 um2 a side, because the
+* offset scales the PTAT term and with it every trim step: 0.30 mV sigma in the loop keeps
+* the largest step under 22 mV. L stays at 20 um, the longest that the model bins take.
+* W/L 3.5 keeps the pair in weak inversion, which saves the headroom that the 0.78 V input
+* leaves at 2.4 V, ss, -40 C.
 * ea drives the diode side, so a rise of tsel above ea lifts aout and cuts the mirror current.
-xina d1 ea cs cs sky130_fd_pr__pfet_g5v0d10v5 w=35 l=20 as=10.15 ad=10.15 ps=70.58 pd=70.58
-xinb o1 tsel cs cs sky130_fd_pr__pfet_g5v0d10v5 w=35 l=20 as=10.15 ad=10.15 ps=70.58 pd=70.58
+xina1 ina ea cs cs sky130_fd_pr__pfet_g5v0d10v5 w=70 l=20 as=20.3 ad=20.3 ps=140.58 pd=140.58
+xina2 d1 ea ina cs sky130_fd_pr__pfet_g5v0d10v5 w=70 l=20 as=20.3 ad=20.3 ps=140.58 pd=140.58
+xina3 ina ea cs cs sky130_fd_pr__pfet_g5v0d10v5 w=70 l=20 as=20.3 ad=20.3 ps=140.58 pd=140.58
+xina4 d1 ea ina cs sky130_fd_pr__pfet_g5v0d10v5 w=70 l=20 as=20.3 ad=20.3 ps=140.58 pd=140.58
+xinb1 inb tsel cs cs sky130_fd_pr__pfet_g5v0d10v5 w=70 l=20 as=20.3 ad=20.3 ps=140.58 pd=140.58
+xinb2 o1 tsel inb cs sky130_fd_pr__pfet_g5v0d10v5 w=70 l=20 as=20.3 ad=20.3 ps=140.58 pd=140.58
+xinb3 inb tsel cs cs sky130_fd_pr__pfet_g5v0d10v5 w=70 l=20 as=20.3 ad=20.3 ps=140.58 pd=140.58
+xinb4 o1 tsel inb cs sky130_fd_pr__pfet_g5v0d10v5 w=70 l=20 as=20.3 ad=20.3 ps=140.58 pd=140.58
 
-* mirror load, two devices in series a side
-* W/L 0.075 puts the load in moderate inversion, so its offset stays near a third of the pair's
-xlda d1 d1 ld1 vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xldb ld1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xldc o1 d1 ld2 vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xldd ld2 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* mirror load, four devices in series a side
+* W/L 0.075 puts the load in moderate inversion, so its offset stays below the pair's.
+* 480 um2 a side; a larger load lowers the d1 pole into the loop's crossover at ss, -40 C.
+xlda1 d1 d1 lda1 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xlda2 lda1 d1 lda2 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xlda3 lda2 d1 lda3 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xlda4 lda3 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xldb1 o1 d1 ldb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xldb2 ldb1 d1 ldb2 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xldb3 ldb2 d1 ldb3 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xldb4 ldb3 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * second stage, 2.3 uA into the diode-connected xp2, which is the mirror master
 * 2.3 uA buys the xp2 transconductance that puts the pbias pole, loaded by every
-* mirror gate, above the loop's unity gain: 79 to 87 degrees of margin at tt, ss -40 C
-* and ff 125 C in benches/blocks/bandgap_loop.sp. o1 sits 12 mV below d1 at tt.
+* mirror gate, above the loop's unity gain: 92 to 93 degrees of margin at tt, slow_cold
+* and fast_hot in the loop bench. o1 sits 12 mV below d1 at tt.
 xn2a aout o1 n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=20 as=5.22 ad=5.22 ps=36.58 pd=36.58
 xn2b n2 o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=20 as=5.22 ad=5.22 ps=36.58 pd=36.58
 xp2 aout pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=9.6 l=20 as=2.784 ad=2.784 ps=19.78 pd=19.78
@@ -42,6 +56,15 @@ xp2 aout pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=9.6 l=20 as=2.784 ad=2
 * pbias with VDDIO at once. A Miller capacitor to pbias would inject C dV/dt into o1.
 * 5 pF sets the dominant pole at o1.
 xcc o1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* ripple shunts on the mirror drains
+* Supply ripple reaches ea, eb and vrefraw through the mirror drains and is rectified in
+* the pnp junctions. 4 pF holds ea to about 1.5 mV peak to peak under 200 mV of 20 MHz
+* ripple. eb takes only 0.25 pF, because eb feeds the negative path through the tap and
+* must stay faster than ea: 2 pF on eb leaves the loop unstable at ss, -40 C, 2.4 V.
+xcea ea vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xceb eb vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcvr vrefraw vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * VREF filter
 xrf vrefraw vref vss sky130_fd_pr__res_high_po_0p35 l=400
