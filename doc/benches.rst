@@ -50,3 +50,5 @@ Figures
      - The bandgap loop broken in the bench between the amplifier output and the mirror gates, with the real loads on both sides. The phase margin of the loop gain at its unity-gain frequency.
    * - startup.settle_us
      - Three macros: VDDIO ramps from 0 to the corner's supply in 1 us, in 1 ms, and dips to 0.5 V for 1 us. For each, the time from the end of the supply event to VREF's last exit from 1 % of its final value (at 1.2 ms), and the worst of the three.
+   * - core.port_shift_mv
+     - Bench of signoff/bandgap_core.toml, on the bandgap core alone. 1.08 uA flows into each of ea, eb and vrefraw. The operating point is taken twice, from the extracted core and from cells/bandgap_core.spice, and the figure is the largest change of a port voltage (ea, eb, vrefraw, t0 to t15), drawn less schematic, with its sign.
