@@ -15,36 +15,24 @@ xm3b vrefraw pbias m3 vddio sky130_fd_pr__pfet_g5v0d10v5 w=9.5 l=20 as=2.755 ad=
 xtail cs pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=20 as=0.928 ad=0.928 ps=6.98 pd=6.98
 
 * input pair, wells on the common source
-* Each side is two parallel stacks of two W 70 L 20 devices, 5600 um2 a side, because the
-* offset scales the PTAT term and with it every trim step: 0.30 mV sigma in the loop keeps
-* the largest step under 22 mV. L stays at 20 um, the longest that the model bins take.
-* W/L 3.5 keeps the pair in weak inversion, which saves the headroom that the 0.78 V input
-* leaves at 2.4 V, ss, -40 C.
+* 1400 um2 a side, because the offset scales the PTAT term and with it every trim step.
+* Two parallel stacks of 2800 um2 a side gave 0.30 mV, but the loop then ran into a
+* relaxation cycle on a fast supply ramp. W/L 3.5 keeps the pair in weak inversion, which
+* saves the headroom that the 0.78 V input leaves at 2.4 V, ss, -40 C.
 * ea drives the diode side, so a rise of tsel above ea lifts aout and cuts the mirror current.
-xina1 ina ea cs cs sky130_fd_pr__pfet_g5v0d10v5 w=70 l=20 as=20.3 ad=20.3 ps=140.58 pd=140.58
-xina2 d1 ea ina cs sky130_fd_pr__pfet_g5v0d10v5 w=70 l=20 as=20.3 ad=20.3 ps=140.58 pd=140.58
-xina3 ina ea cs cs sky130_fd_pr__pfet_g5v0d10v5 w=70 l=20 as=20.3 ad=20.3 ps=140.58 pd=140.58
-xina4 d1 ea ina cs sky130_fd_pr__pfet_g5v0d10v5 w=70 l=20 as=20.3 ad=20.3 ps=140.58 pd=140.58
-xinb1 inb tsel cs cs sky130_fd_pr__pfet_g5v0d10v5 w=70 l=20 as=20.3 ad=20.3 ps=140.58 pd=140.58
-xinb2 o1 tsel inb cs sky130_fd_pr__pfet_g5v0d10v5 w=70 l=20 as=20.3 ad=20.3 ps=140.58 pd=140.58
-xinb3 inb tsel cs cs sky130_fd_pr__pfet_g5v0d10v5 w=70 l=20 as=20.3 ad=20.3 ps=140.58 pd=140.58
-xinb4 o1 tsel inb cs sky130_fd_pr__pfet_g5v0d10v5 w=70 l=20 as=20.3 ad=20.3 ps=140.58 pd=140.58
+xina d1 ea cs cs sky130_fd_pr__pfet_g5v0d10v5 w=70 l=20 as=20.3 ad=20.3 ps=140.58 pd=140.58
+xinb o1 tsel cs cs sky130_fd_pr__pfet_g5v0d10v5 w=70 l=20 as=20.3 ad=20.3 ps=140.58 pd=140.58
 
-* mirror load, four devices in series a side
-* W/L 0.075 puts the load in moderate inversion, so its offset stays below the pair's.
-* 480 um2 a side; a larger load lowers the d1 pole into the loop's crossover at ss, -40 C.
-xlda1 d1 d1 lda1 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xlda2 lda1 d1 lda2 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xlda3 lda2 d1 lda3 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xlda4 lda3 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xldb1 o1 d1 ldb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xldb2 ldb1 d1 ldb2 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xldb3 ldb2 d1 ldb3 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xldb4 ldb3 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* mirror load, two devices in series a side
+* W/L 0.075 puts the load in moderate inversion, so its offset stays near a third of the pair's
+xlda d1 d1 ld1 vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xldb ld1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xldc o1 d1 ld2 vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xldd ld2 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * second stage, 2.3 uA into the diode-connected xp2, which is the mirror master
 * 2.3 uA buys the xp2 transconductance that puts the pbias pole, loaded by every
-* mirror gate, above the loop's unity gain: 92 to 93 degrees of margin at tt, slow_cold
+* mirror gate, above the loop's unity gain: 82, 80 and 86 degrees of margin at tt, slow_cold
 * and fast_hot in the loop bench. o1 sits 12 mV below d1 at tt.
 xn2a aout o1 n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=20 as=5.22 ad=5.22 ps=36.58 pd=36.58
 xn2b n2 o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=20 as=5.22 ad=5.22 ps=36.58 pd=36.58
