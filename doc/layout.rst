@@ -63,7 +63,7 @@ The core bench (benches/core.py) feeds 1.08 uA, the branch current at 27 C, into
    :widths: 40 60
 
    * - Check
-     - Result (commit of this page, ``signoff run signoff/bandgap_core.toml -j 2``)
+     - Result of ``signoff run signoff/bandgap_core.toml -j 2`` on commit 7ea258a
    * - DRC, KLayout (sky130A_mr.drc)
      - 0 errors
    * - DRC, Magic full rules
@@ -87,7 +87,7 @@ tests/faults/pnp_emitter_straps.patch draws the emitter straps of the pnp array 
 In the macro
 ------------
 
-signoff/maktrip.toml lists bandgap_core with its layout and parasitics = "c", so every bench of the macro simulates the extracted core. The estimated wire loads on ea and vrefraw in cells/bandgap.spice were removed with the drawing, and the load on tsel, which lies outside the core, stays. With trip_io at tt, the extracted core and the schematic give:
+signoff/maktrip.toml lists bandgap_core with its layout and parasitics = "c", so every bench of the macro simulates the extracted core. The estimated wire loads on ea and vrefraw in cells/bandgap.spice were removed with the drawing, and the load on tsel, which lies outside the core, stays. The table compares the extracted core with the schematic in two benches at tt, on the cells of commit 7ea258a, from ``signoff sim signoff/maktrip.toml BENCH --corner tt`` with and without ``--schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -96,20 +96,30 @@ signoff/maktrip.toml lists bandgap_core with its layout and parasitics = "c", so
    * - Figure
      - Extracted core
      - Schematic
-     - Difference
+     - Limit
    * - trip_io.falling_v (V)
-     - 2.7089
-     - 2.7091
-     - -0.2 mV
+     - 2.7090
+     - 2.7090
+     -
    * - trip_io.rising_v (V)
-     - 2.7518
      - 2.7519
-     - -0.1 mV
+     - 2.7519
+     -
    * - trip_io.hysteresis_mv (mV)
-     - 42.86
-     - 42.72
-     - 0.14 mV
+     - 42.877
+     - 42.877
+     - 25 to 60
+   * - spread_io, mean ±3 sigma of 30 samples (V)
+     - 2.647 to 2.771
+     - 2.629 to 2.780
+     - 2.58 to 2.82
+   * - startup.settle_us (us)
+     - 18.09
+     - 16.80
+     - at most 40
+   * - startup_cold_mismatch, 30 samples at -40 C (us)
+     - 15.80 to 16.88
+     - 15.35 to 16.56
+     - at most 40
 
-These come from ``signoff sim signoff/maktrip.toml trip_io --corner tt``, with and without ``--schematic``. The 30 mismatch samples of that run differ between the two (sigma of falling_v 24.8 mV against 30.5 mV), because the extracted netlist lists the devices in another order and so draws other mismatch values.
-
-The start-up is the bench that the core's wiring moves most. At tt with 30 mismatch samples at -40 C (the row startup_cold_mismatch, at most 40 us), ``signoff sim signoff/maktrip.toml startup --corner tt`` gives settle_us from 14.4 to 16.7 us with the extracted core, against 14.2 to 14.9 us on the schematic.
+The mismatch samples differ between the two netlists, because the extracted netlist lists the devices in another order and so draws other mismatch values. The start-up is the figure that the core's wiring moves most, because the branch nodes charge from a few nA near the dead zone.

@@ -10,4 +10,4 @@ e2 ran about 400 um in the bottom metal3 channel from the pnp array to the strin
 
 ## Fix
 
-The string row now lies beside the pnp array and runs backwards, from e2 next to the array to eb next to R2b, and the R2 row starts with R2b. A link at the bottom of a row now runs just under its own devices. The wiring fell from 510 fF to 345 fF (e2 19.8 fF, eb 6.4 fF, each tap about 4 fF, while ea rose from 4.9 fF to 17.8 fF, because it now crosses the string row). settle_dip_us at tt and -40 C without mismatch is 11.2 us against 10.0 us on the schematic.
+The string row now lies beside the pnp array and runs backwards, from e2 next to the array to eb next to R2b, and the R2 row starts with R2b. A link at the bottom of a row now runs just under its own devices. The wiring fell from 510 fF to 345 fF (e2 19.8 fF, eb 6.4 fF, each tap about 4 fF, while ea rose from 4.9 fF to 17.8 fF, because it now crosses the string row). On the cells of commit be123fc, settle_dip_us at tt and -40 C without mismatch is 11.2 us against 10.0 us on the schematic, and startup_cold_mismatch gives 14.4 to 16.7 us over its 30 samples. doc/layout.rst has the figures with the current amplifier.
