@@ -123,3 +123,5 @@ signoff/maktrip.toml lists bandgap_core with its layout and parasitics = "c", so
      - at most 40
 
 The mismatch samples differ between the two netlists, because the extracted netlist lists the devices in another order and so draws other mismatch values. The start-up is the figure that the core's wiring moves most, because the branch nodes charge from a few nA near the dead zone.
+
+At the other corners, with the extracted core and without mismatch, startup.settle_us is 23.55 us at slow_cold and 15.68 us at fast_hot, and the loop bench gives a phase margin of 81.0 to 86.8 degrees over the three corners (``signoff sim signoff/maktrip.toml loop``). The whole of signoff/maktrip.toml has not been run on these cells.
