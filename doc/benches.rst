@@ -34,6 +34,8 @@ Figures
      - The falling trip at rst_n with the chosen code at the run's temperature: VDDIO ramped at 1 mV/us within 80 mV of the code's DC trip, and vccd ramped at 1 mV/us from 1.70 to 1.50 V with VDDIO at the corner's supply.
    * - glitch.low_ns
      - The core range with the chosen code, vccd at 1.70 V, and VDDIO a 200 mV peak-to-peak, 20 MHz square wave with 1 ns edges between 3.2 and 3.4 V from 10 ohm, starting from the released state. The time rst_n spends below half of VDDIO during 10 us of ripple. A macro that never released counts the whole window.
+   * - glitch.vref_shift_mv
+     - In the same run, VDDIO is held at a steady 3.3 V for the first 10 us. The mean VREF from 25 to 30 us less the mean VREF from 5 to 10 us, divided by the divider_io ratio read in the steady window, so that it reads as a shift of the VDDIO trip.
    * - brownout.assert_us
      - After a power-up and release, VDDIO falls from 3.3 to 2.4 V at 1 V/us and holds. The time from VDDIO falling through 2.70 V to rst_n below 20 % of VDDIO.
    * - brownout.hold_max_v
