@@ -1,12 +1,13 @@
 # maktrip build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 CROSSINGS := ss_cold_2v4,ff_hot_2v4,ss_lowrc_cold_3v6,ff_highrc_hot_2v4
 CROSSING_BENCHES := powerup brownout startup loop function interrupt
 
-.PHONY: all sim taps test check blocks crossings clean
+.PHONY: all sim taps layout test check blocks crossings clean
 
 # simulate the whole macro at the typical corner
 all: sim
@@ -18,11 +19,25 @@ sim: taps
 taps:
 	$(PYTHON) cells/bandgap_core.py
 
+# draw the bandgap core and plot it
+layout: build/layout/bandgap_core.gds doc/bandgap_core_layout.png
+
+build/layout/bandgap_core.gds: layout/bandgap_core.tcl cells/bandgap_core.spice
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/bandgap_core.tcl < /dev/null > build/layout/bandgap_core.log 2>&1 || { tail -20 build/layout/bandgap_core.log; exit 1; }
+	grep "^bandgap_core.tcl:\|^Error" build/layout/bandgap_core.log
+	test -s $@
+
+doc/bandgap_core_layout.png: build/layout/bandgap_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 # tests, then every sign-off configuration whole
-check: taps test
+check: taps layout test
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -34,6 +34,8 @@ Figures
      - The falling trip at rst_n with the chosen code at the run's temperature: VDDIO ramped at 1 mV/us within 80 mV of the code's DC trip, and vccd ramped at 1 mV/us from 1.70 to 1.50 V with VDDIO at the corner's supply.
    * - glitch.low_ns
      - The core range with the chosen code, vccd at 1.70 V, and VDDIO a 200 mV peak-to-peak, 20 MHz square wave with 1 ns edges between 3.2 and 3.4 V from 10 ohm, starting from the released state. The time rst_n spends below half of VDDIO during 10 us of ripple. A macro that never released counts the whole window.
+   * - glitch.vref_shift_mv
+     - In the same run, VDDIO is held at a steady 3.3 V for the first 10 us. The mean VREF from 25 to 30 us less the mean VREF from 5 to 10 us, divided by the divider_io ratio read in the steady window, so that it reads as a shift of the VDDIO trip.
    * - brownout.assert_us
      - After a power-up and release, VDDIO falls from 3.3 to 2.4 V at 1 V/us and holds. The time from VDDIO falling through 2.70 V to rst_n below 20 % of VDDIO.
    * - brownout.hold_max_v
@@ -52,3 +54,5 @@ Figures
      - Three macros: VDDIO ramps from 0 to the corner's supply in 1 us, in 1 ms, and dips to 0.5 V for 1 us. For each, the time from the end of the supply event to VREF's last exit from 1 % of its final value (at 1.2 ms), and the worst of the three.
    * - interrupt.runt_ns
      - Two macros, one a range and each on its own VDDIO source from 10 ohm, power up in 10 us and are released. VDDIO then falls in 10 ns, stays for 0.1, 0.3 and 1 us at 0 V, then at 0.5 V, and returns in 10 ns, one interruption every 100 us from 80 us. VDDIO is the corner's supply, or 3.3 V for the VDDIO-range macro where the corner's supply lies below its trip. For each interruption the window runs from VDDIO rising back through 1.2 V to the later of VREF's last exit from 1 % of its value at the end of the event (its mean over the last 5 us before the next one) and VDDIO rising through 2.70 V (VDDIO range) or 2.39 V (core range). The figure is the longest single time in any window that rst_n spends above 20 % of VDDIO, over all interruptions of both macros. A macro that is not released when an interruption starts, or not released again before the next one, fails the run. The bench also prints the highest rst_n in the windows as a share of VDDIO (highest_io_pct, highest_core_pct) and the least time from the end of a window to the release (margin_io_us, margin_core_us).
+   * - core.port_shift_mv
+     - Bench of signoff/bandgap_core.toml, on the bandgap core alone. 1.08 uA flows into each of ea, eb and vrefraw. The operating point is taken twice, from the extracted core and from cells/bandgap_core.spice, and the figure is the largest change of a port voltage (ea, eb, vrefraw, t0 to t15), drawn less schematic, with its sign.
