@@ -82,6 +82,21 @@ The plan was reviewed before design work, from the specification and the plan al
      - Serious
      - The function profile holds VDDIO for 200 us at 1.2, 1.6, 2.0 and 2.3 V, rising and falling, with vccd at 1.50 V, and requires rst_n asserted throughout on both macros. supply_good reads the bandgap current against a reference of its own.
      - function and function_typical
+   * - DR15
+     - Trim codes under mismatch, tt, 27 C (bandgap_codes.sp, seeds 11 to 15): the largest VREF step was 6.49 to 7.09 mV, 23.4 to 25.5 mV at the VDDIO trip, because the PTAT tap segments were 0.32 to 1.04 um res_high_po with several per cent of mismatch each. Five segments were also below the 0.5 um that the kit's resistor generator can draw.
+     - Serious
+     - The tap segments are 5.73 um wide and R2a, R2b, R3 and the string bottom are built from equal 1.41 um units, so the segments no longer set the steps. The steps of one sample now move together with the amplifier offset (0.38 mV of step per mV of offset), and three attempts, recorded in doc/failures/bandgap-trim-step-mismatch.md, leave 3 of 30 samples over 22 mV (largest 22.227 mV) and 3 under 320 mV (smallest 316.73 mV). The pair that met both rows cycled on a fast supply ramp. Both rows stay in signoff/pending with these figures.
+     - the own rows trim_step_mismatch and trim_span_mismatch (codes bench, 30 samples at tt, 27 C)
+   * - DR16
+     - The bandgap alone, VDDIO steady at 3.3 V and then carrying 200 mV, 20 MHz ripple with 1 ns edges: VREF settled 2.1 to 4.1 % low over the corners, because the ripple coupled into ea, eb and vrefraw through the mirror drains and was rectified in the pnp junctions.
+     - Serious
+     - MiM capacitors to vss of about 4 pF on ea, 0.25 pF on eb and 1 pF on vrefraw, placed in bandgap_amp, with ea kept slower than eb so the loop's negative path stays the faster one (doc/failures/bandgap-supply-ripple-shift.md). The shift is -3.45, -3.63 and -2.82 mV at the trip at tt, slow_cold and fast_hot on the schematic, with 80 to 86 degrees of loop margin.
+     - the own row ripple_shift (glitch bench, within 10 mV at every corner); loop
+   * - DR17
+     - The untrimmed spread rows were met with 1 to 13 mV to spare, with a trip sigma of 1.24 % against the 0.84 % of the budget.
+     - Serious
+     - Each source's sigma was measured in its own block bench and tabulated in doc/sigma.rst. The amplifier offset (65 % of the variance) and the M3/M1 mirror ratio (29 %) lead. The rebuilt string and an amplifier pair of twice the area leave at least 27.3 mV on the VDDIO range and 15.9 mV on the core range at the three corners on the schematic (doc/failures/bandgap-spread-margin.md).
+     - spread_io and spread_core at every corner with 30 samples; the block benches of doc/sigma.rst
    * - DR18
      - At slow_cold the power-up left VREF near 0 V for 3 us after the ramp, overshot to 1.8 V and released 42.8 us after the ramp, and at 125 C the start-up lets go at 37 % of nominal, near the dead-zone edge at about 32 %. No mismatch run covered 125 C.
      - Minor
