@@ -1,0 +1,27 @@
+# Review cases
+
+These decks drive the whole macro through VDDIO events that no bench of signoff/maktrip.toml holds. Each is a plain ngspice deck with both ranges (default code 1000, vccd at 1.80 V), the VDDIO-range macro on 3.3 V and the core-range macro on the corner's supply. They are run by hand, outside CI, and judge nothing themselves.
+
+## Running
+
+`runcase` writes the kit's models for a corner of the locked limits (tt, slow_cold, fast_hot), for the crossing ff_highrc_hot, or for plain ss and ff, ahead of the cells and the deck, and runs ngspice on one thread in build/review/NAME. You set a case parameter with -p.
+
+```
+tests/cases/review/runcase tests/cases/review/brownout_hold.sp slow_cold -p bottom=1.5 -n brownout_hold-1v5-slow_cold
+python3 tests/cases/review/events.py build/review/NAME/supply_dips.txt 80,180,280,380,480 100
+```
+
+events.py prints, for each event, the lowest rst_n, the VREF swing after it, the first release and how long rst_n stays released while VREF is more than 1 % from its final value.
+
+## Cases
+
+| Deck | Event | Result (schematic) |
+|---|---|---|
+| brownout_hold.sp | VDDIO falls at 1 V/us (perv) to bottom and stays there for 300 us | Fails at -40 C (slow_cold, ss and tt): with bottom between 1.4 and 1.5 V (VDDIO range) or 1.4 and 1.6 V (core range), rst_n is asserted and then released again about 25 to 32 us later, with VREF at 0.17 to 0.56 V, for the rest of the hold. Holds at 1.3 and 1.7 V, at 27 C and at 125 C. With perv=5n and bottom 1.3 V at slow_cold, rst_n is released for 32 us at 1.3 V before it is asserted |
+| supply_dips.sp | Dips to bottom (1.0 to 2.0 V) for 0.1 to 10 us with 10 ns edges | Dips of 0.1 and 0.3 us to 1.3 to 2.0 V assert nothing while VREF falls up to 20 % and stays out of 1 % for up to 7 us. At slow_cold a 10 us dip to 1.3 V never asserts the VDDIO range |
+| short_interruptions.sp | Interruptions to 0 V of 2 to 100 ns with 5 ns edges | Full-swing runts of rst_n with VREF 12 to 15 % low: 183 ns (VDDIO range) and 74 ns (core range) after 10 ns at fast_hot, 25 ns and 75 ns after 50 ns at slow_cold |
+| interruption_burst.sp | Twelve 20 ns interruptions every 0.4 us | No runt at tt, slow_cold and fast_hot |
+| slow_power_cycle.sp | Down to 0 V and back over tfall and trise (3.3 us or 3.3 ms) | Restarts and releases with VREF settled at every corner run |
+| slow_dip_restart.sp | 1 V/us to 1.0 V for 20 us and back | Restarts without a collapse (tt) |
+| plateau_start.sp | Power-up with a 200 us plateau at 1.2 to 2.0 V | Releases 13 to 28 us after VREF is within 1 % at every corner run |
+| fast_fall_detector.sp | Core range, 3.6 to 2.4 V and back in 10 ns, five times | No detector rises above 23 mV, rst_n stays above 93 % of VDDIO |
