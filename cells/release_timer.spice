@@ -32,16 +32,16 @@ xdp collapse vddio peak peak sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.2
 xdn collapse vddio vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnempty ramp collapse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* threshold, the charge current into 4.2 Mohm
-* The delay is R C, so the pbias current cancels to first order. 4.2 Mohm gives 22 us
-* at tt, short enough that the power-up release at ss, -40 C with high R and C stays
-* well inside 40 us, while every release still follows a settled reference by 10 us or
-* more at the corners and their crossings.
+* threshold, the charge current into 3.5 Mohm
+* The delay is R C, so the pbias current cancels to first order, but it grows by a
+* third at ff, 125 C with high R and C, where the start-up is also slowest. 3.5 Mohm
+* gives 18 us at tt, so that power-up release stays inside 40 us there, while every
+* release still follows a settled reference by more than 9 us.
 xpthr threshold pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xrthr1 threshold thr1 vss sky130_fd_pr__res_high_po_0p35 l=1050
-xrthr2 thr1 thr2 vss sky130_fd_pr__res_high_po_0p35 l=1050
-xrthr3 thr2 thr3 vss sky130_fd_pr__res_high_po_0p35 l=1050
-xrthr4 thr3 vss vss sky130_fd_pr__res_high_po_0p35 l=1050
+xrthr1 threshold thr1 vss sky130_fd_pr__res_high_po_0p35 l=875
+xrthr2 thr1 thr2 vss sky130_fd_pr__res_high_po_0p35 l=875
+xrthr3 thr2 thr3 vss sky130_fd_pr__res_high_po_0p35 l=875
+xrthr4 thr3 vss vss sky130_fd_pr__res_high_po_0p35 l=875
 
 * comparator tail, about 0.06 uA from two stacked W/L 0.025 devices
 xptail1 tail_mid pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58

@@ -40,8 +40,10 @@ xr2b2 r2b1 r2b2 vss sky130_fd_pr__res_high_po_0p35 l=1033
 xr2b3 r2b2 r2b3 vss sky130_fd_pr__res_high_po_0p35 l=1033
 xr2b4 r2b3 vss vss sky130_fd_pr__res_high_po_0p35 l=1033
 
-* bias the comparator tail at 0.12 uA
-xptail tail pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* bias the comparator tail at 0.24 uA
+* W 1 doubles the slew of decide, so a brown-out only 50 mV below the supply
+* threshold at ff, 125 C with high R and C still asserts reset within 5 us.
+xptail tail pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * compare node2 with node1, wells on the tail
 * W 8 L 4 and the W 2 L 8 load keep the offset low at these 0.4 to 0.8 V inputs.
