@@ -68,7 +68,7 @@ Benches
 Results
 -------
 
-The table gives the figures of one ``make crossings`` run (schematic) on the cells of commit cb4fd76, run folders build/crossings/spec/BENCH/CROSSING. Each figure is judged against the rows of signoff/maktrip.toml that read it.
+The table gives the figures on the cells of commit 423bd95, from the schematic with the bandgap core simulated from its extracted layout (``make layout`` first). function, powerup, startup and interrupt were run with ``signoff sim`` at the four crossings (run folders build/x/function-1all and build/x/pui-1). loop and brownout were not rerun, and their figures are those of commit cb4fd76 on the schematic. Each figure is judged against the rows of signoff/maktrip.toml that read it.
 
 .. list-table::
    :header-rows: 1
@@ -81,62 +81,62 @@ The table gives the figures of one ``make crossings`` run (schematic) on the cel
    * - bandgap_core, bandgap_trim, bandgap_amp
      - loop
      - ss_cold_2v4
-     - phase_margin_deg 77.8
+     - phase_margin_deg 77.8 (cb4fd76, not rerun)
      - met
    * - bandgap_core, bandgap_trim, bandgap_amp
      - loop
      - ff_hot_2v4
-     - phase_margin_deg 85.8
+     - phase_margin_deg 85.8 (cb4fd76, not rerun)
      - met
    * - bandgap_core, bandgap_trim, bandgap_amp
      - loop
      - ss_lowrc_cold_3v6
-     - phase_margin_deg 75.6
+     - phase_margin_deg 75.6 (cb4fd76, not rerun)
      - met
    * - bandgap_core, bandgap_trim, bandgap_amp
      - loop
      - ff_highrc_hot_2v4
-     - phase_margin_deg 86.5
+     - phase_margin_deg 86.5 (cb4fd76, not rerun)
      - met
    * - bandgap_startup
      - startup
      - ss_cold_2v4
-     - settle_us 17.9
+     - settle_us 23.3
      - met
    * - bandgap_startup
      - startup
      - ff_hot_2v4
-     - settle_us 21.9
+     - settle_us 24.5
      - met
    * - bandgap_startup
      - startup
      - ss_lowrc_cold_3v6
-     - settle_us 14.5
-     - met
+     - settle_us 1197.8 (settle_fast_us 1197.8, settle_dip_us 1098.8)
+     - missed (bandgap_startup, at most 40 us)
    * - bandgap_startup
      - startup
      - ff_highrc_hot_2v4
-     - settle_us 24.9
+     - settle_us 22.3
      - met
    * - divider_io, comparator, deglitch
      - brownout
      - ss_cold_2v4
-     - assert_us 1.34, hold_max_v 0.0000005
+     - assert_us 1.34 (cb4fd76, not rerun)
      - met
    * - divider_io, comparator, deglitch
      - brownout
      - ff_hot_2v4
-     - assert_us 1.59, hold_max_v 0.0000003
+     - assert_us 1.59 (cb4fd76, not rerun)
      - met
    * - divider_io, comparator, deglitch
      - brownout
      - ss_lowrc_cold_3v6
-     - assert_us 1.04, hold_max_v 0.00000006
+     - assert_us 1.04 (cb4fd76, not rerun)
      - met
    * - divider_io, comparator, deglitch
      - brownout
      - ff_highrc_hot_2v4
-     - assert_us 1.73, hold_max_v 0.00000009
+     - assert_us 1.73 (cb4fd76, not rerun)
      - met
    * - divider_core, and the release path on fast steps
      - function
@@ -156,47 +156,49 @@ The table gives the figures of one ``make crossings`` run (schematic) on the cel
    * - divider_core, and the release path on fast steps
      - function
      - ff_highrc_hot_2v4
-     - errors 11 (errors_core 11, errors_io 0)
-     - missed
+     - errors 0 (rst_n low 3.39 us after VDDIO passes 2.0 V in the dip)
+     - met
    * - supply_good, release_timer, reset_logic
      - powerup
      - ss_cold_2v4
-     - release_us 27.1, release_margin_us 16.1, early_max_v 0.000006
+     - release_us 28.7, release_margin_us 12.6, early_max_v 0.000006
      - met
    * - supply_good, release_timer, reset_logic
      - powerup
      - ff_hot_2v4
-     - release_us 34.1, release_margin_us 20.3, early_max_v 0.000005
+     - release_us 31.0, release_margin_us 13.4, early_max_v 0.000008
      - met
    * - supply_good, release_timer, reset_logic
      - powerup
      - ss_lowrc_cold_3v6
-     - release_us 21.3, release_margin_us 11.1, early_max_v 0.000005
+     - release_us 37.2, release_margin_us 9.7, early_max_v 0.000005
      - met
    * - supply_good, release_timer, reset_logic
      - powerup
      - ff_highrc_hot_2v4
-     - release_us 42.0, release_margin_us 25.5, early_max_v 0.000005
-     - missed (powerup_release_margin, at most 40 us; powerup_release, at most 50 us, is met)
+     - release_us 37.7, release_margin_us 17.1, early_max_v 0.000005
+     - met
    * - supply_good, deglitch, release_timer, reset_logic
      - interrupt
      - ss_cold_2v4
-     - runt_ns 0, margin 16.1 us
+     - runt_ns 0, margin 9.8 us
      - met
    * - supply_good, deglitch, release_timer, reset_logic
      - interrupt
      - ff_hot_2v4
-     - runt_ns 0, margin 19.7 us
+     - runt_ns 0, margin 13.4 us
      - met
    * - supply_good, deglitch, release_timer, reset_logic
      - interrupt
      - ss_lowrc_cold_3v6
-     - runt_ns 0, margin 10.9 us
-     - met
+     - no figure: rst_n is not released before the first interruption of the VDDIO range
+     - missed (interrupt_clear not measured)
    * - supply_good, deglitch, release_timer, reset_logic
      - interrupt
      - ff_highrc_hot_2v4
-     - runt_ns 0, margin 24.8 us
+     - runt_ns 0, margin 17.6 us
      - met
 
-Both misses are at ff_highrc_hot_2v4 and are not mended. doc/failures/crossing-ff-highrc-hot.md describes them. The same profile on the cells of main gives 878 errors at this crossing (errors_core 866, errors_io 12), most of them the false core-range resets on the fast supply steps that the armed start-up removes.
+The two misses of commit cb4fd76 at ff_highrc_hot_2v4 (function and powerup_release_margin) are mended, and doc/failures/crossing-ff-highrc-hot.md records the attempts. No row of signoff/maktrip.toml can hold a crossing, so they are kept by ``make crossings`` alone.
+
+At ss_lowrc_cold_3v6 the extracted core does not settle within 40 us in the startup bench, and the interrupt bench finds the VDDIO-range macro still asserted when its first interruption starts. The cells of commit 3858d7b give the same figures there (settle_us 1198.0 and the same interrupt failure, run folder build/x/base-lowrc), so neither comes from the change. These two misses are open.
