@@ -112,3 +112,8 @@ The plan was reviewed before design work, from the specification and the plan al
      - Serious
      - supply_good, deglitch, release_timer and reset_logic each clear their state on a VDDIO collapse with a detector that draws no current, and reset_logic holds rst_n asserted until its own RC has refilled (doc/failures/release-runt-after-interruption.md).
      - the own row interrupt_clear at every corner (interruptions of 0.1, 0.3 and 1 us to 0 V and to 0.5 V)
+   * - DR21
+     - The first drawn core ran e2 about 400 um and eb about 270 um across the cell (71 fF and 39 fF). With the extracted core, startup_cold_mismatch read up to 86 us against 40 us, because the branch currents near the dead zone are a few nA.
+     - Serious
+     - The PTAT string lies beside the pnp array and runs from e2 next to the array towards eb, and each link runs under its own devices, which brings e2 to 19.8 fF and eb to 6.4 fF (doc/failures/bandgap_core-layout-startup.md, doc/layout.rst).
+     - startup and startup_cold_mismatch with the extracted core; the core row core_port_shift, DRC and LVS in signoff/bandgap_core.toml
