@@ -12,7 +12,8 @@ FIRST = 80e-6
 SPACING = 100e-6
 EDGE = 10e-9
 # floor (V) and time at the floor (s) of each interruption, in order
-EVENTS = [(0.0, 0.1e-6), (0.0, 0.3e-6), (0.0, 1e-6), (0.5, 0.1e-6), (0.5, 0.3e-6), (0.5, 1e-6)]
+EVENTS = [(0.0, 0.1e-6), (0.0, 0.3e-6), (0.0, 1e-6), (0.5, 0.1e-6), (0.5, 0.3e-6), (0.5, 1e-6),
+          (0.0, 10e-9), (0.0, 20e-9), (0.0, 50e-9)]
 LIVE = 1.2
 NOMINAL = 3.3
 ASSERTED = 0.2
@@ -130,8 +131,8 @@ def interrupt_figures(table):
         for number, (start, stop) in enumerate(zip(starts, stops)):
             floor, length = EVENTS[number]
             runt, highest, margin = event_runt(time, supply, reset, vref, trip, start, stop,
-                                               f"{name} range, {length * 1e6:g} us to {floor:g} V")
-            print(f"{name} range, {length * 1e6:g} us to {floor:g} V: runt {runt * 1e9:.1f} ns, "
+                                               f"{name} range, {length * 1e9:g} ns to {floor:g} V")
+            print(f"{name} range, {length * 1e9:g} ns to {floor:g} V: runt {runt * 1e9:.1f} ns, "
                   f"rst_n up to {highest:.1%} of VDDIO, release {margin * 1e6:.2f} us after valid", flush=True)
             runts.append(runt)
             highs.append(highest)

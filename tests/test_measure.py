@@ -392,6 +392,21 @@ def test_function_checker_counts_a_stuck_reset():
     assert errors > 1000
 
 
+def test_function_checker_counts_a_release_during_a_deep_hold():
+    time = np.linspace(0, 400e-6, 40001)
+    rail = np.interp(time, [0, 3.3e-6, 150e-6, 151.9e-6, 251.9e-6, 253.8e-6, 400e-6], [0, 3.3, 3.3, 1.4, 1.4, 3.3, 3.3])
+    vccd = np.full_like(time, 1.8)
+    right = step_signal(time, [40e-6, 152e-6, 290e-6], 1.0) * rail
+    # released again 30 us into the hold at 1.4 V
+    wrong = step_signal(time, [40e-6, 152e-6, 182e-6], 1.0) * rail
+    table = {"scale": time, "v(vddio)": rail, "v(vccd)": vccd, "v(rstio)": right, "v(rstcore)": right}
+    assert function_check.count_errors(table, "core")[0] == 0
+    table["v(rstcore)"] = wrong
+    errors = function_check.count_errors(table, "core")[0]
+    # wrong from 182 us to the end of the hold at 1.4 V, and again while VDDIO climbs
+    assert errors == pytest.approx((251.9e-6 - 182e-6) / function_check.STEP, abs=12)
+
+
 def test_function_checker_refuses_a_profile_that_checks_nothing():
     table = function_record()
     with pytest.raises(measure.MeasureError, match="never checks"):
@@ -429,7 +444,8 @@ def interrupt_record(runts=None, stuck_low=None):
     """Both macros through the six interruptions; runts maps (range, event) to a runt length in s."""
     import interrupt
     runts = runts or {}
-    time = np.linspace(0, 680e-6, 136001)
+    stop = interrupt.event_starts()[-1] + interrupt.SPACING
+    time = np.linspace(0, stop, int(round(stop / 5e-9)) + 1)
     points = interrupt.supply_points(3.3)
     supply = np.interp(time, [p[0] for p in points], [p[1] for p in points])
     table = {"scale": time}
@@ -488,6 +504,24 @@ def test_interrupt_picks_the_worse_range_in_both_orders():
     second = interrupt.interrupt_figures(interrupt_record({("io", 0): 240e-9, ("core", 5): 80e-9}))
     assert first["runt_ns"] == pytest.approx(240, abs=6)
     assert second["runt_ns"] == pytest.approx(240, abs=6)
+
+
+def test_interrupt_measures_a_runt_after_a_10_ns_interruption():
+    import interrupt
+    number = interrupt.EVENTS.index((0.0, 10e-9))
+    figures = interrupt.interrupt_figures(interrupt_record({("core", number): 120e-9}))
+    assert figures["runt_core_ns"] == pytest.approx(120, abs=6)
+    assert figures["runt_io_ns"] == 0
+
+
+def test_interrupt_picks_the_longest_runt_among_the_short_interruptions_in_both_orders():
+    import interrupt
+    ten = interrupt.EVENTS.index((0.0, 10e-9))
+    fifty = interrupt.EVENTS.index((0.0, 50e-9))
+    first = interrupt.interrupt_figures(interrupt_record({("io", ten): 60e-9, ("io", fifty): 180e-9}))
+    second = interrupt.interrupt_figures(interrupt_record({("io", ten): 180e-9, ("io", fifty): 60e-9}))
+    assert first["runt_io_ns"] == pytest.approx(180, abs=6)
+    assert second["runt_io_ns"] == pytest.approx(180, abs=6)
 
 
 def test_interrupt_fails_when_the_macro_was_not_released():
