@@ -77,6 +77,9 @@ xuvempty sense_slow sense_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.
 * under, pulled up through 12 Mohm and down once sense and sense_slow are both high
 xuvn under sense under_stack vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xuvnslow under_stack sense_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 50 fF to VDDIO lifts under with VDDIO's return after a collapse, which the 12 Mohm
+* alone does only after about 0.5 us
+xuvcu under vddio sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xuvru1 vddio under1 vss sky130_fd_pr__res_high_po_0p35 l=1000
 xuvru2 under1 under2 vss sky130_fd_pr__res_high_po_0p35 l=1000
 xuvru3 under2 under3 vss sky130_fd_pr__res_high_po_0p35 l=1000

@@ -61,7 +61,7 @@ xchold hold vddio sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * sense sits a PMOS threshold below VDDIO, and under rises once sense no longer turns
 * on an NMOS: below 2.05 V at ss, -40 C, 1.73 V at tt and 1.27 V at ff, 125 C. That
 * tracks the supply at which the analog blocks starve, and it needs no bandgap bias.
-* 8 Mohm under sense and 12 Mohm over under draw about 0.5 uA at 3.3 V.
+* 8 Mohm under sense, 12 Mohm over under and the mirror below draw about 0.6 uA at 3.3 V.
 xuvdiode sense sense vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xuvrs1 sense sense1 vss sky130_fd_pr__res_high_po_0p35 l=1000
 xuvrs2 sense1 sense2 vss sky130_fd_pr__res_high_po_0p35 l=1000
@@ -94,6 +94,9 @@ xuvempty sense_slow sense_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.
 * under, pulled up through 12 Mohm and down once sense and sense_slow are both high
 xuvn under sense under_stack vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xuvnslow under_stack sense_slow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 50 fF to VDDIO lifts under with VDDIO's return after a collapse, which the 12 Mohm
+* alone does only after about 0.5 us
+xuvcu under vddio sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xuvru1 vddio under1 vss sky130_fd_pr__res_high_po_0p35 l=1000
 xuvru2 under1 under2 vss sky130_fd_pr__res_high_po_0p35 l=1000
 xuvru3 under2 under3 vss sky130_fd_pr__res_high_po_0p35 l=1000
