@@ -17,7 +17,7 @@ Figures
    * - Figure
      - Definition
    * - function.errors
-     - Two macros, one a range, follow a VDDIO profile from 0 V through 1 V/us steps between 3.3, 2.4 and 3.6 V, fast steps from 2.4 to 3.6 V and back in 10 ns and then in 100 ns (each level held 30 us), a dip to 1.9 V, down to 0 V and then through holds of 200 us at 1.2, 1.6, 2.0 and 2.3 V, rising and falling, while vccd steps between 1.80 and 1.40 V and sits at 1.50 V during the holds. vccd stays at 1.80 V through every step of VDDIO between 2.4 and 3.6 V. The record is sampled every 0.1 us. A sample is an error where rst_n must be asserted and is not, or must be released and is not. rst_n must be asserted once the watched rail has been below the lowest falling trip (2.58 V, 1.529 V) for 5 us, with VDDIO at 1.2 V or more. On the core range it must also be asserted once VDDIO has been below 2.0 V for 5 us. rst_n must be released once VDDIO has been at 2.39 V or more, and the watched rail above the highest rising trip (2.88 V, 1.731 V), for 50 us. Elsewhere either level is accepted. So the core-range macro must not reset while VDDIO steps between 2.4 and 3.6 V, fast or slow, with vccd at 1.80 V, and the VDDIO-range macro must assert rst_n within 5 us of each step down to 2.4 V.
+     - Two macros, one a range, follow a VDDIO profile from 0 V through 1 V/us steps between 3.3, 2.4 and 3.6 V, fast steps from 2.4 to 3.6 V and back in 10 ns and then in 100 ns (each level held 30 us), a dip to 1.9 V, down to 0 V and then through holds of 200 us at 1.2, 1.6, 2.0 and 2.3 V, rising and falling, while vccd steps between 1.80 and 1.40 V and sits at 1.50 V during the holds. VDDIO then rises to 3.3 V again with vccd back at 1.80 V, falls at 1 V/us into deep brown-out holds of 100 us at 1.4, 1.5 and 1.6 V, each followed by about 100 us at 3.3 V, falls in 10 ns to 1.3 V for 100 us, and returns to 0 V. vccd stays at 1.80 V through every step of VDDIO between 2.4 and 3.6 V. The record is sampled every 0.1 us. A sample is an error where rst_n must be asserted and is not, or must be released and is not. rst_n must be asserted once the watched rail has been below the lowest falling trip (2.58 V, 1.529 V) for 5 us, with VDDIO at 1.2 V or more. On the core range it must also be asserted once VDDIO has been below 2.0 V for 5 us. rst_n must be released once VDDIO has been at 2.39 V or more, and the watched rail above the highest rising trip (2.88 V, 1.731 V), for 50 us. Elsewhere either level is accepted. So the core-range macro must not reset while VDDIO steps between 2.4 and 3.6 V, fast or slow, with vccd at 1.80 V, and the VDDIO-range macro must assert rst_n within 5 us of each step down to 2.4 V.
    * - trip_io.falling_v, trip_core.falling_v
      - The watched rail where rst_n falls, on a 1 mV/us ramp down through the trip after a release. Printed once a run.
    * - trip_io.rising_v, trip_core.rising_v
@@ -53,6 +53,6 @@ Figures
    * - startup.settle_us
      - Three macros: VDDIO ramps from 0 to the corner's supply in 1 us, in 1 ms, and dips to 0.5 V for 1 us. For each, the time from the end of the supply event to VREF's last exit from 1 % of its final value (at 1.2 ms), and the worst of the three.
    * - interrupt.runt_ns
-     - Two macros, one a range and each on its own VDDIO source from 10 ohm, power up in 10 us and are released. VDDIO then falls in 10 ns, stays for 0.1, 0.3 and 1 us at 0 V, then at 0.5 V, and returns in 10 ns, one interruption every 100 us from 80 us. VDDIO is the corner's supply, or 3.3 V for the VDDIO-range macro where the corner's supply lies below its trip. For each interruption the window runs from VDDIO rising back through 1.2 V to the later of VREF's last exit from 1 % of its value at the end of the event (its mean over the last 5 us before the next one) and VDDIO rising through 2.70 V (VDDIO range) or 2.39 V (core range). The figure is the longest single time in any window that rst_n spends above 20 % of VDDIO, over all interruptions of both macros. A macro that is not released when an interruption starts, or not released again before the next one, fails the run. The bench also prints the highest rst_n in the windows as a share of VDDIO (highest_io_pct, highest_core_pct) and the least time from the end of a window to the release (margin_io_us, margin_core_us).
+     - Two macros, one a range and each on its own VDDIO source from 10 ohm, power up in 10 us and are released. VDDIO then falls in 10 ns, stays for 0.1, 0.3 and 1 us at 0 V, then at 0.5 V, then for 10, 20 and 50 ns at 0 V, and returns in 10 ns, one interruption every 100 us from 80 us. VDDIO is the corner's supply, or 3.3 V for the VDDIO-range macro where the corner's supply lies below its trip. For each interruption the window runs from VDDIO rising back through 1.2 V to the later of VREF's last exit from 1 % of its value at the end of the event (its mean over the last 5 us before the next one) and VDDIO rising through 2.70 V (VDDIO range) or 2.39 V (core range). The figure is the longest single time in any window that rst_n spends above 20 % of VDDIO, over all interruptions of both macros. A macro that is not released when an interruption starts, or not released again before the next one, fails the run. The bench also prints the highest rst_n in the windows as a share of VDDIO (highest_io_pct, highest_core_pct) and the least time from the end of a window to the release (margin_io_us, margin_core_us).
    * - core.port_shift_mv
      - Bench of signoff/bandgap_core.toml, on the bandgap core alone. 1.08 uA flows into each of ea, eb and vrefraw. The operating point is taken twice, from the extracted core and from cells/bandgap_core.spice, and the figure is the largest change of a port voltage (ea, eb, vrefraw, t0 to t15), drawn less schematic, with its sign.
