@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, from the specification and the plan alone, and reviewed again later by reading. Each finding below was worked through as a concrete case. The table keeps the failing case, its severity, what was done and the test or run that covers it. A run named here is a bench of signoff/maktrip.toml, at the corners of the locked limits unless a row says otherwise.
+The plan was reviewed before design work, from the specification and the plan alone, and reviewed again later by reading. DR22 onwards come from the corner crossings and from a review of the changed design by simulation, whose case decks are kept in tests/cases/review/ (run by hand, outside CI). Each finding below was worked through as a concrete case. The table keeps the failing case, its severity, what was done and the test or run that covers it. A run named here is a bench of signoff/maktrip.toml, at the corners of the locked limits unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,28 @@ The plan was reviewed before design work, from the specification and the plan al
      - Serious
      - The PTAT string lies beside the pnp array and runs from e2 next to the array towards eb, and each link runs under its own devices, which brings e2 to 19.8 fF and eb to 6.4 fF (doc/failures/bandgap_core-layout-startup.md, doc/layout.rst).
      - startup and startup_cold_mismatch with the extracted core; the core row core_port_shift, DRC and LVS in signoff/bandgap_core.toml
+   * - DR22
+     - Crossing ff, high resistors and capacitors, 125 C, 2.4 V: the core-range reset came 1.1 us late in the brown-out dip, because supply_good's supply threshold falls to about 1.95 V there and its comparator decided slowly, and the power-up release took 42.0 us against the own 40 us.
+     - Minor
+     - supply_good's comparator tail is doubled to about 0.24 uA, so it decides twice as fast, and the release timer's threshold resistor is 3.5 Mohm, which gives 18.2 us of delay at tt and 26.1 us at this crossing (doc/failures/crossing-ff-highrc-hot.md). A row cannot be held at a crossing, because a row's at key sets no process or resistor corner, so the case is kept by make crossings.
+     - make crossings (doc/crossings.rst); function and powerup_release_margin at the locked corners
+   * - DR24
+     - A deep brown-out at -40 C: VDDIO falls at 1 V/us from 3.3 V and holds at 1.4 to 1.6 V (slow_cold, and tt at -40 C). rst_n is asserted, then released again about 30 us later with VREF at 0.34 V, and stays released through the hold, because o1 keeps its charge and drags pbias to vss, supply_good's starved pair leaves decide high as charge, and the timer runs from the fully-on mirror (tests/cases/review/brownout_hold.sp).
+     - Serious
+     - reset_logic, deglitch and supply_good each hold an under-voltage detector with no bandgap bias (a diode-connected PMOS over 8 Mohm, about 0.6 uA a copy), which fires below 2.05 V at ss, -40 C, 1.73 V at tt and 1.27 V at ff, 125 C, and clears ready, the filter, rail_ok, decide and good_raw while VDDIO is low (doc/failures/release-deep-brownout-hold.md). The profile with these holds gives 3691 errors at slow_cold on the cells before the fix.
+     - function at every corner, whose profile now holds 1 V/us falls into 100 us holds at 1.4, 1.5 and 1.6 V and a 10 ns fall to 1.3 V
+   * - DR25
+     - A 10 ns fall from 3.3 to 1.3 V at slow_cold: the VDDIO-range macro asserted rst_n only 32 us later, and dips to 1.3 V of 1, 3 and 10 us asserted nothing.
+     - Serious
+     - The under-voltage detector of DR24 asserts the fall within 4.1 us and the 3 and 10 us dips. A 1 us dip to 1.3 V at slow_cold still leaves rst_n released for 0.76 us after VDDIO returns, with VREF more than 1 % off, until supply_good asserts it. Three attempts on the detector's filtering, recorded in doc/failures/release-fast-fall-low-hold.md, did not close it, so the case stays open in signoff/pending.
+     - function (the 10 ns fall to 1.3 V); tests/cases/review/supply_dips.sp for the 1 us dip, by hand
+   * - DR26
+     - Interruptions to 0 V shorter than the own row's 0.1 us (2 to 100 ns, 5 or 10 ns edges) gave full-swing runts of 25 to 183 ns with VREF 12 to 17 % low at fast_hot, slow_cold and the ff high-R/C crossing, because the collapse pulse lasted only as long as the interruption (tests/cases/review/short_interruptions.sp).
+     - Serious
+     - The clearing is held on for 0.4 to 1 us after VDDIO is back, through a slow node refilled through 4 Mohm into 0.5 pF, and 50 fF from the under-voltage flag to VDDIO lifts the flag with the returning supply (doc/failures/release-runt-short-interruption.md).
+     - interrupt_clear at every corner, whose interruptions now include 10, 20 and 50 ns to 0 V
+   * - DR27
+     - Dips that stay above both detectors (to 1.3 to 2.0 V for 0.1 to 1 us) assert nothing, and VREF stays more than 1 % off for up to 7 us afterwards while rst_n is released.
+     - Minor
+     - Not mended. The specification does not ask for an assertion on such short dips, and the trip is off by the VREF error for those microseconds. A restart of the release delay whenever the bandgap leaves regulation would close it. It is listed in signoff/pending.
+     - tests/cases/review/supply_dips.sp, by hand
