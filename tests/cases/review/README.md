@@ -15,6 +15,8 @@ events.py prints, for each event, the lowest rst_n, the VREF swing after it, the
 
 ## Cases
 
+The results below are those of the cells on which the cases were written. The cells were then changed, and doc/design_review.rst (DR24 to DR27) gives what each case shows now.
+
 | Deck | Event | Result (schematic) |
 |---|---|---|
 | brownout_hold.sp | VDDIO falls at 1 V/us (perv) to bottom and stays there for 300 us | Fails at -40 C (slow_cold, ss and tt): with bottom between 1.4 and 1.5 V (VDDIO range) or 1.4 and 1.6 V (core range), rst_n is asserted and then released again about 25 to 32 us later, with VREF at 0.17 to 0.56 V, for the rest of the hold. Holds at 1.3 and 1.7 V, at 27 C and at 125 C. Holds at 0.8 and 1.0 V restart and release with VREF settled (tt, slow_cold, fast_hot, ff_highrc_hot). With perv=5n and bottom 1.3 V at slow_cold, rst_n is released for 32 us at 1.3 V before it is asserted |
