@@ -46,12 +46,13 @@ xp2 aout pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=9.6 l=20 as=2.784 ad=2
 xcc o1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * ripple shunts on the mirror drains
-* Supply ripple reaches ea, eb and vrefraw through the mirror drains and is rectified in
-* the pnp junctions. 4 pF holds ea to about 1.5 mV peak to peak under 200 mV of 20 MHz
-* ripple. eb takes only 0.25 pF, because eb feeds the negative path through the tap and
-* must stay faster than ea: 2 pF on eb leaves the loop unstable at ss, -40 C, 2.4 V.
+* Supply ripple reaches ea and vrefraw through the mirror drains and is rectified in the
+* pnp junctions, mostly in Q1. 4 pF holds ea to about 1.5 mV peak to peak under 200 mV of
+* 20 MHz ripple. eb has no shunt, because eb feeds the negative path through the tap and
+* must stay faster than ea. Even 0.25 pF on eb deepened the undershoot after a start-up
+* kick below the cold release level, so the start-up fired again and again for 60 us at
+* ss, -40 C, 3.6 V with low R and C.
 xcea ea vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xceb eb vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcvr vrefraw vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * VREF filter

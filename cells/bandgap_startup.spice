@@ -41,7 +41,7 @@ xcw want armed_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xai armed_n armed vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xan armed_n armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xak armed armed_n vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xca armed vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcarm armed vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * set armed once the start-up lets go, from a mirror copy
 xas1 set pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
