@@ -1,7 +1,7 @@
 Benches
 =======
 
-Every bench simulates the whole macro at transistor level, with the kit's devices, junction areas and estimated wire loads. Each macro drives 1 pF on rst_n. VDDIO and vccd are fed through 10 ohm, and the straps through 1 kohm from VDDIO or ground. Unless a bench says otherwise it selects the VDDIO range and the default code 1000. The sign-off configuration signoff/maktrip.toml runs each bench at the corners of the locked limits and prints its figures as ``name = number``. The measurement code is in benches/*.py and is tested by tests/test_measure.py.
+Every bench simulates the whole macro at transistor level, with the kit's devices and junction areas, the bandgap core extracted from its layout, and an estimated wire load on tsel. Each macro drives 1 pF on rst_n. VDDIO and vccd are fed through 10 ohm, and the straps through 1 kohm from VDDIO or ground. Unless a bench says otherwise it selects the VDDIO range and the default code 1000. The sign-off configuration signoff/maktrip.toml runs each bench at the corners of the locked limits and prints its figures as ``name = number``. The measurement code is in benches/*.py and is tested by tests/test_measure.py.
 
 Levels
 ------

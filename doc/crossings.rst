@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The corners of the locked limits pair slow transistors with low supply and cold, and fast transistors with high supply and heat. The specification's ranges also allow the crossings below, where a block may stop working although every corner passes. Each leaf block's shortest bench is run once at each crossing, outside CI, on the schematic with the kit's models, junction areas and estimated wire loads.
+The corners of the locked limits pair slow transistors with low supply and cold, and fast transistors with high supply and heat. The specification's ranges also allow the crossings below, where a block may stop working although every corner passes. Each leaf block's shortest bench is run once at each crossing, outside CI, on the schematic with the kit's models and junction areas, and with the bandgap core simulated from its extracted layout.
 
 You run them with ``make crossings``. It calls ``signoff sim`` on crossings/maktrip_crossings.toml, which includes signoff/maktrip.toml (and through it the locked limits) and adds the four crossing corners, so each bench is judged against the same rows as at the locked corners. Rows that hold mismatch samples are left out (``--samples 0``). The runs go to build/crossings.
 
@@ -68,7 +68,7 @@ Benches
 Results
 -------
 
-The table gives the figures on the cells of commit 423bd95, from the schematic with the bandgap core simulated from its extracted layout (``make layout`` first). function, powerup, startup and interrupt were run with ``signoff sim`` at the four crossings (run folders build/x/function-1all and build/x/pui-1). loop and brownout were not rerun, and their figures are those of commit cb4fd76 on the schematic. Each figure is judged against the rows of signoff/maktrip.toml that read it.
+The table gives the figures of one ``make crossings`` run on the cells of commit 75ed1bd, from the schematic with the bandgap core simulated from its extracted layout (``make layout`` first), run folders build/crossings/spec/BENCH/CROSSING. Each figure is judged against the rows of signoff/maktrip.toml that read it, and every one of them is met.
 
 .. list-table::
    :header-rows: 1
@@ -81,124 +81,122 @@ The table gives the figures on the cells of commit 423bd95, from the schematic w
    * - bandgap_core, bandgap_trim, bandgap_amp
      - loop
      - ss_cold_2v4
-     - phase_margin_deg 77.8 (cb4fd76, not rerun)
+     - phase_margin_deg 76.06
      - met
    * - bandgap_core, bandgap_trim, bandgap_amp
      - loop
      - ff_hot_2v4
-     - phase_margin_deg 85.8 (cb4fd76, not rerun)
+     - phase_margin_deg 87.07
      - met
    * - bandgap_core, bandgap_trim, bandgap_amp
      - loop
      - ss_lowrc_cold_3v6
-     - phase_margin_deg 75.6 (cb4fd76, not rerun)
+     - phase_margin_deg 71.94
      - met
    * - bandgap_core, bandgap_trim, bandgap_amp
      - loop
      - ff_highrc_hot_2v4
-     - phase_margin_deg 86.5 (cb4fd76, not rerun)
+     - phase_margin_deg 88.14
      - met
    * - bandgap_startup
      - startup
      - ss_cold_2v4
-     - settle_us 23.3
+     - settle_us 23.02
      - met
    * - bandgap_startup
      - startup
      - ff_hot_2v4
-     - settle_us 24.5
+     - settle_us 21.14
      - met
    * - bandgap_startup
      - startup
      - ss_lowrc_cold_3v6
-     - settle_us 1197.8 (settle_fast_us 1197.8, settle_dip_us 1098.8)
-     - missed (bandgap_startup, at most 40 us)
+     - settle_us 24.59
+     - met
    * - bandgap_startup
      - startup
      - ff_highrc_hot_2v4
-     - settle_us 22.3
+     - settle_us 22.73
      - met
    * - divider_io, comparator, deglitch
      - brownout
      - ss_cold_2v4
-     - assert_us 1.34 (cb4fd76, not rerun)
+     - assert_us 1.353, hold_max_v 2.542e-06
      - met
    * - divider_io, comparator, deglitch
      - brownout
      - ff_hot_2v4
-     - assert_us 1.59 (cb4fd76, not rerun)
+     - assert_us 1.516, hold_max_v 1.565e-07
      - met
    * - divider_io, comparator, deglitch
      - brownout
      - ss_lowrc_cold_3v6
-     - assert_us 1.04 (cb4fd76, not rerun)
+     - assert_us 0.9718, hold_max_v 2.117e-07
      - met
    * - divider_io, comparator, deglitch
      - brownout
      - ff_highrc_hot_2v4
-     - assert_us 1.73 (cb4fd76, not rerun)
+     - assert_us 1.683, hold_max_v 1.502e-07
      - met
-   * - divider_core, and the release path on fast steps
+   * - divider_core, and the release path on fast steps and deep brown-outs
      - function
      - ss_cold_2v4
      - errors 0
      - met
-   * - divider_core, and the release path on fast steps
+   * - divider_core, and the release path on fast steps and deep brown-outs
      - function
      - ff_hot_2v4
      - errors 0
      - met
-   * - divider_core, and the release path on fast steps
+   * - divider_core, and the release path on fast steps and deep brown-outs
      - function
      - ss_lowrc_cold_3v6
      - errors 0
      - met
-   * - divider_core, and the release path on fast steps
+   * - divider_core, and the release path on fast steps and deep brown-outs
      - function
      - ff_highrc_hot_2v4
-     - errors 0 (rst_n low 3.39 us after VDDIO passes 2.0 V in the dip)
+     - errors 0
      - met
    * - supply_good, release_timer, reset_logic
      - powerup
      - ss_cold_2v4
-     - release_us 28.7, release_margin_us 12.6, early_max_v 0.000006
+     - release_us 28.69, release_margin_us 13.51, early_max_v 5.812e-06
      - met
    * - supply_good, release_timer, reset_logic
      - powerup
      - ff_hot_2v4
-     - release_us 31.0, release_margin_us 13.4, early_max_v 0.000008
+     - release_us 31.04, release_margin_us 14.44, early_max_v 5.046e-06
      - met
    * - supply_good, release_timer, reset_logic
      - powerup
      - ss_lowrc_cold_3v6
-     - release_us 37.2, release_margin_us 9.7, early_max_v 0.000005
+     - release_us 24.72, release_margin_us 8.024, early_max_v 5.684e-06
      - met
    * - supply_good, release_timer, reset_logic
      - powerup
      - ff_highrc_hot_2v4
-     - release_us 37.7, release_margin_us 17.1, early_max_v 0.000005
+     - release_us 37.61, release_margin_us 18.45, early_max_v 1.07e-05
      - met
-   * - supply_good, deglitch, release_timer, reset_logic
+   * - supply_good, deglitch, release_timer, reset_logic (collapse clearing)
      - interrupt
      - ss_cold_2v4
-     - runt_ns 0, margin 9.8 us
+     - runt_ns 0, margin_io_us 12.62, margin_core_us 13.34
      - met
-   * - supply_good, deglitch, release_timer, reset_logic
+   * - supply_good, deglitch, release_timer, reset_logic (collapse clearing)
      - interrupt
      - ff_hot_2v4
-     - runt_ns 0, margin 13.4 us
+     - runt_ns 0, margin_io_us 14.34, margin_core_us 13
      - met
-   * - supply_good, deglitch, release_timer, reset_logic
+   * - supply_good, deglitch, release_timer, reset_logic (collapse clearing)
      - interrupt
      - ss_lowrc_cold_3v6
-     - no figure: rst_n is not released before the first interruption of the VDDIO range
-     - missed (interrupt_clear not measured)
-   * - supply_good, deglitch, release_timer, reset_logic
+     - runt_ns 0, margin_io_us 7.63, margin_core_us 7.277
+     - met
+   * - supply_good, deglitch, release_timer, reset_logic (collapse clearing)
      - interrupt
      - ff_highrc_hot_2v4
-     - runt_ns 0, margin 17.6 us
+     - runt_ns 0, margin_io_us 19.34, margin_core_us 23.48
      - met
 
-The two misses of commit cb4fd76 at ff_highrc_hot_2v4 (function and powerup_release_margin) are mended, and doc/failures/crossing-ff-highrc-hot.md records the attempts. No row of signoff/maktrip.toml can hold a crossing, so they are kept by ``make crossings`` alone.
-
-At ss_lowrc_cold_3v6 the extracted core does not settle within 40 us in the startup bench, and the interrupt bench finds the VDDIO-range macro still asserted when its first interruption starts. The cells of commit 3858d7b give the same figures there (settle_us 1198.0 and the same interrupt failure, run folder build/x/base-lowrc), so neither comes from the change. These two misses are open.
+Two misses of commit cb4fd76 at ff_highrc_hot_2v4 (function and powerup_release_margin) were mended by a faster supply_good comparator and a shorter release delay (doc/failures/crossing-ff-highrc-hot.md). A start-up cycle at ss_lowrc_cold_3v6, which also left the interrupt bench without a release there, was mended by removing the ripple shunt on eb (doc/failures/bandgap-startup-stall-lowrc.md). No row of signoff/maktrip.toml can hold a crossing, because a row's at key sets no process or resistor corner, so these cases are kept by ``make crossings`` alone.

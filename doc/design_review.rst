@@ -122,6 +122,11 @@ The plan was reviewed before design work, from the specification and the plan al
      - Minor
      - supply_good's comparator tail is doubled to about 0.24 uA, so it decides twice as fast, and the release timer's threshold resistor is 3.5 Mohm, which gives 18.2 us of delay at tt and 26.1 us at this crossing (doc/failures/crossing-ff-highrc-hot.md). A row cannot be held at a crossing, because a row's at key sets no process or resistor corner, so the case is kept by make crossings.
      - make crossings (doc/crossings.rst); function and powerup_release_margin at the locked corners
+   * - DR23
+     - Crossing ss, low resistors and capacitors, -40 C, 3.6 V: the bandgap took 67.5 us to settle after the fast ramp, because the start-up comparator stays live after the armed latch sets and each undershoot of VREF below its release level fired it again, a relaxation cycle of about 5 us that the 0.25 pF ripple shunt on eb made deep enough to repeat.
+     - Serious
+     - The shunt on eb is removed, which stops the first undershoot at 0.588 V, above the release level, and the start-up settles in 23.6 us there with the extracted core. The comparator still fires on any undershoot below its release level (doc/failures/bandgap-startup-stall-lowrc.md).
+     - make crossings (doc/crossings.rst); startup at every corner
    * - DR24
      - A deep brown-out at -40 C: VDDIO falls at 1 V/us from 3.3 V and holds at 1.4 to 1.6 V (slow_cold, and tt at -40 C). rst_n is asserted, then released again about 30 us later with VREF at 0.34 V, and stays released through the hold, because o1 keeps its charge and drags pbias to vss, supply_good's starved pair leaves decide high as charge, and the timer runs from the fully-on mirror (tests/cases/review/brownout_hold.sp).
      - Serious

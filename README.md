@@ -98,3 +98,5 @@ make crossings  # each block's shortest bench at the corner crossings, outside C
 - doc/layout.rst describes the drawn bandgap core, its checks and its planted fault.
 - doc/failures/ holds a note for each design failure met so far, with its cause and fix.
 - doc/crossings.rst gives the corner crossings that `make crossings` runs outside CI, and their results.
+- doc/sigma.rst gives each mismatch source's sigma from its own block bench, and its share of the trip sigma.
+- tests/cases/review/ holds the case decks of the review of the changed design, run by hand outside CI.
