@@ -45,36 +45,44 @@ Each cell is a hand-written SPICE subcircuit in cells/, with the reason for each
 
 ## Results
 
-The table gives the figures of the schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads. Each figure comes from `signoff sim signoff/maktrip.toml BENCH --corner CORNER` for the bench and corner named, on the cells of commit 188e500. The whole `make check` of that commit, run by .ci/run on a clean clone, gave the same worst value for every row (its signoff run samples mismatch at tt only, so the spread columns of slow_cold and fast_hot come from `signoff sim` alone). Figures marked * come instead from `signoff sim` on the cells of commit cb4fd76, which clear the release path on a VDDIO collapse and speed up the start-up. Only those rows were run again on those cells, and at the corners shown; `make check` was not run on them. Nothing is drawn yet, so no figure comes from an extracted layout, and the model is not built yet. doc/benches.rst defines every figure.
+Every figure below comes from the whole `make check` of commit 75ed1bd, run by .ci/run on a clean clone with an empty HOME (2041 s on 8 cores, `signoff run` on both configurations in signoff/). The bandgap core is simulated from its extracted layout (parasitic capacitance), and every other cell from its schematic, with the kit's models and junction areas and an estimated wire load on tsel. The figure given is the worst over the three corners of the locked limits (tt 3.3 V 27 C, slow_cold ss 2.4 V -40 C with high R and C, fast_hot ff 3.6 V 125 C with low R and C), with the corner and the range of the values. Mismatch rows run at tt with 30 samples. The model is not built yet. doc/benches.rst defines every figure.
 
-| Row | Limit | tt (3.3 V, 27 C) | slow_cold (ss, 2.4 V, -40 C) | fast_hot (ff, 3.6 V, 125 C) | Bench |
-|---|---|---|---|---|---|
-| function_typical, function (errors) * | 0 | 0 | 0 | 0 | function |
-| spread_io, mean ±3 sigma of 30 samples (V) | 2.58 to 2.82 | 2.606 to 2.807 | 2.584 to 2.793 | 2.616 to 2.815 | trip_io |
-| spread_core, mean ±3 sigma of 30 samples (V) | 1.529 to 1.671 | 1.544 to 1.665 | 1.530 to 1.656 | 1.550 to 1.670 | trip_core |
-| hysteresis_io (mV) | 25 to 60 | 42.9 (42.5 *) | 43.2 | 42.2 | trip_io |
-| hysteresis_core (mV) | 25 to 60 | 41.1 | 41.6 | 41.9 | trip_core |
-| assert_delay (us) * | at most 5 | 1.31 | 1.58 | 1.26 | brownout |
-| assert_hold (V) * | at most 0.48 | 0.00000006 | 0.00000009 | 0.0000002 | brownout |
-| powerup_hold (V) * | at most 0.24 | 0.000005 | 0.000006 | 0.000006 | powerup |
-| powerup_qualified (us) * | at least 0 | 17.1 | 22.4 | 15.4 | powerup |
-| powerup_release (us) * | at most 50 | 29.7 | 33.6 | 27.2 | powerup |
-| powerup_release_margin, own row (us) * | at most 40 | 29.7 | 33.6 | 27.2 | powerup |
-| supply_current (uA) * | at most 20 | 11.8 | | | supply |
-| loop_stability (degrees) | at least 45 | 81.3 | 78.9 | 84.9 | loop |
-| bandgap_startup (us) * | at most 40 | 15.0 | 20.3 | 13.6 | startup |
-| startup_cold_mismatch, 30 samples at -40 C and at 125 C (us) | at most 40 | 13.2 and 16.7 * | 20.8 (-40 C only) | 11.1 (-40 C only) | startup |
-| ripple_immunity (ns) | 0 | 0 (0 *) | 0 | 0 | glitch |
-| interrupt_clear, own row (ns) * | 0 | 0 | 0 | 0 | interrupt |
-| trip_io_trimmed, at -40, 27 and 125 C (V) | 2.65 to 2.75 | 2.671, 2.687, 2.694 | 2.675, 2.692, 2.699 | 2.683, 2.704, 2.717 | trim |
-| trip_core_trimmed, at -40, 27 and 125 C (V) | 1.565 to 1.635 | 1.583, 1.593, 1.597 | 1.584, 1.594, 1.599 | 1.590, 1.603, 1.611 | trim |
-| trim_span, at 27 C (mV) | at least 320 | 325.0 | 325.0 | 326.8 | trim |
-| trim_step, at 27 C (mV) | at most 22 | 21.73 | 21.86 | 21.84 | trim |
-| model_agreement (mV), trimmed_drift (mV, stretch) | at most 5, at most 25 | not built | | | model |
+| Row | Limit | Worst (corner) | Range | Bench |
+|---|---|---|---|---|
+| function_typical, function (errors) | 0 | 0 | 0 at every corner | function |
+| trip_io_trimmed (V) | 2.65 to 2.75 | 2.6747 (tt, -40 C) | 2.6747 to 2.7132 | trim |
+| trip_core_trimmed (V) | 1.565 to 1.635 | 1.5852 (tt, -40 C) | 1.5852 to 1.6083 | trim |
+| trim_span (mV) | at least 320 | 323.9 (fast_hot) | 323.9 to 327.0 | trim |
+| trim_step (mV) | at most 22 | 21.90 (slow_cold) | 21.62 to 21.90 | trim |
+| spread_io, mean ±3 sigma (V) | 2.58 to 2.82 | 2.773 (tt) | 2.645 to 2.773 | trip_io |
+| spread_core, mean ±3 sigma (V) | 1.529 to 1.671 | 1.6444 (tt) | 1.5668 to 1.6444 | trip_core |
+| hysteresis_io (mV) | 25 to 60 | 43.0 (slow_cold) | 42.5 to 43.0 | trip_io |
+| hysteresis_core (mV) | 25 to 60 | 41.6 (fast_hot) | 41.6 to 42.4 | trip_core |
+| ripple_immunity (ns) | 0 | 0 | 0 at every corner | glitch |
+| assert_delay (us) | at most 5 | 1.45 (slow_cold) | 1.20 to 1.45 | brownout |
+| assert_hold (V) | at most 0.48 | 0.000009 (slow_cold) | | brownout |
+| powerup_hold (V) | at most 0.24 | 0.000006 (slow_cold) | | powerup |
+| powerup_qualified (us) | at least 0 | 11.5 (fast_hot) | 11.5 to 18.4 | powerup |
+| powerup_release (us) | at most 50 | 33.8 (slow_cold) | 25.2 to 33.8 | powerup |
+| supply_current (uA) | at most 20 | 14.0 (tt) | | supply |
+| loop_stability (degrees) | at least 45 | 78.9 (slow_cold) | 78.9 to 85.9 | loop |
+| bandgap_startup (us) | at most 40 | 24.9 (slow_cold) | 13.8 to 24.9 | startup |
+| model_agreement (mV), trimmed_drift (mV, stretch) | at most 5, at most 25 | not built | | model |
 
-The trim bench picks code 0111 at tt and slow_cold and code 1000 at fast_hot. The trimmed trips sit below 2.70 V at tt because code 0111's trip is 10.6 mV below 2.70 V and the 1 mV/us ramp adds about 2 mV of lag.
+The project's own rows, from the same run:
 
-The untrimmed falling trip of code 1000 is 2.709, 2.692 and 2.717 V on the VDDIO range and 1.606, 1.595 and 1.611 V on the core range at tt, slow_cold and fast_hot (trip_io, trip_core). The spread rows are met with little margin: the sigma of the 30 samples is about 1.2 % of the trip, above the 0.84 % of the plan's budget.
+| Row | Limit | Worst (corner) | Range | Bench |
+|---|---|---|---|---|
+| startup_cold_mismatch, 30 samples at -40 and 125 C (us) | at most 40 | 20.7 (tt, 125 C) | 16.1 to 20.7 | startup |
+| powerup_release_margin (us) | at most 40 | 33.8 (slow_cold) | 25.2 to 33.8 | powerup |
+| interrupt_clear (ns) | 0 | 0 | 0 at every corner | interrupt |
+| ripple_shift (mV) | -10 to 10 | -3.74 (slow_cold) | -3.74 to -3.22 | glitch |
+| trim_step_mismatch, 30 samples (mV) | at most 22 | 22.23, missed (sample 19) | 21.25 to 22.23, 2 of 30 over | codes |
+| trim_span_mismatch, 30 samples (mV) | at least 320 | 317.7, missed (sample 11) | 317.7 to 332.6, 1 of 30 under | codes |
+
+The drawn bandgap core is 418.6 by 120.1 um (50,256 um2). In the same run, signoff/bandgap_core.toml gave SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match, the row core_port_shift (extracted less schematic port voltage) from -0.017 to -0.014 mV against ±0.3 mV, and the planted layout fault caught by LVS and by the row. doc/layout.rst describes the cell, and doc/bandgap_core_layout.png is its plot.
+
+The spread rows sample mismatch at tt only in `make check`. At slow_cold and fast_hot, 30-sample `signoff sim` runs on the schematic, made on the cells of the bandgap repairs before the later changes to the release path and the start-up, left at least 27.3 mV on the VDDIO range and 15.9 mV on the core range to each limit (doc/sigma.rst). The corner crossings of doc/crossings.rst are run outside CI, and every row that they read is met there.
 
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending, which `make check` prints.
 
