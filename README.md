@@ -84,6 +84,18 @@ The drawn bandgap core is 418.6 by 120.1 um (50,256 um2). In the same run, signo
 
 The spread rows sample mismatch at tt only in `make check`. At slow_cold and fast_hot, 30-sample `signoff sim` runs on the schematic, made on the cells of the bandgap repairs before the later changes to the release path and the start-up, left at least 27.3 mV on the VDDIO range and 15.9 mV on the core range to each limit (doc/sigma.rst). The corner crossings of doc/crossings.rst are run outside CI, and every row that they read is met there.
 
+### Thin margins
+
+These rows pass by less than a tenth of their window (or of their one-sided limit). The figures come from the runs named above.
+
+| Row | Figure | Margin | Run |
+|---|---|---|---|
+| trim_step | 21.90 mV at slow_cold against at most 22 mV | 0.10 mV | make check of 75ed1bd, schematic with extracted core |
+| trim_span | 323.9 mV at fast_hot against at least 320 mV | 3.9 mV | the same run |
+| powerup_release_margin (own row) | 37.6 us at the crossing ff_highrc_hot_2v4 against at most 40 us | 2.4 us | make crossings of 75ed1bd (doc/crossings.rst) |
+
+The two trim rows are tight by construction. A span of at least 320 mV in 15 steps of at most 22 mV leaves every step a window of 21.33 to 22.0 mV, and under mismatch both rows are missed (trim_step_mismatch, trim_span_mismatch in signoff/pending). Two figures sit just above a tenth: spread_core at slow_cold keeps 15.9 mV of its 142 mV window (schematic, doc/sigma.rst, on earlier cells), and the 10 ns fall to 1.3 V in the function profile is asserted 4.1 us after the fall at slow_cold against the checker's 5 us (doc/failures/release-fast-fall-low-hold.md). The zero-limit rows (function, ripple_immunity, interrupt_clear) count failures, so their margin is the release and assert timing that doc/crossings.rst prints (7.3 us of interrupt margin at ss_lowrc_cold_3v6 is the least).
+
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending, which `make check` prints.
 
 ## Use
