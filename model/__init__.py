@@ -1,0 +1,1 @@
+"""maktrip error model"""
