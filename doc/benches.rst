@@ -56,3 +56,32 @@ Figures
      - Two macros, one a range and each on its own VDDIO source from 10 ohm, power up in 10 us and are released. VDDIO then falls in 10 ns, stays for 0.1, 0.3 and 1 us at 0 V, then at 0.5 V, then for 10, 20 and 50 ns at 0 V, and returns in 10 ns, one interruption every 100 us from 80 us. VDDIO is the corner's supply, or 3.3 V for the VDDIO-range macro where the corner's supply lies below its trip. For each interruption the window runs from VDDIO rising back through 1.2 V to the later of VREF's last exit from 1 % of its value at the end of the event (its mean over the last 5 us before the next one) and VDDIO rising through 2.70 V (VDDIO range) or 2.39 V (core range). The figure is the longest single time in any window that rst_n spends above 20 % of VDDIO, over all interruptions of both macros. A macro that is not released when an interruption starts, or not released again before the next one, fails the run. The bench also prints the highest rst_n in the windows as a share of VDDIO (highest_io_pct, highest_core_pct) and the least time from the end of a window to the release (margin_io_us, margin_core_us).
    * - core.port_shift_mv
      - Bench of signoff/bandgap_core.toml, on the bandgap core alone. 1.08 uA flows into each of ea, eb and vrefraw. The operating point is taken twice, from the extracted core and from cells/bandgap_core.spice, and the figure is the largest change of a port voltage (ea, eb, vrefraw, t0 to t15), drawn less schematic, with its sign.
+
+Trip noise
+----------
+
+benches/model_noise.py estimates the noise of the trip for the error model, which calls its trip_noise(folder). To run it alone, add a [[bench]] with command = "python3 benches/model_noise.py" and the cell list of the trim bench to a copy of signoff/maktrip.toml that you keep out of the repository. The estimate comes from small-signal .noise runs of the blocks, because ngspice has no periodic noise analysis and its devices make no noise in a transient run. Each block is simulated alone at the run's corner. The bandgap runs at the default code 1000 with its straps driven as in the trim search, divider_io at 2.70 V and divider_core at 1.60 V in the released state (rail_low at vss), and the comparator on each range with pbias from a mirror stand-in and a DC servo that holds its output near half of VDDIO. The servo and the source resistances of the comparator bench are noiseless, so the divider and the bandgap are not counted twice. The VDDIO range runs the bandgap and the comparator at a VDDIO of 2.70 V, and the core range at the corner's supply.
+
+The densities of VREF, of the watched tap and of the comparator's input-referred noise are added as powers at the comparator input. The sum is integrated from 1 Hz to the comparator's bandwidth, which is the -3 dB frequency of its small-signal gain from the tap source to its output (above) in an ac run of the same bench. The rms is divided by the divider ratio of the same divider run to refer it to the rail. Noise below 1 Hz is left to the offset and drift figures, and noise above the bandwidth is not counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - noise_io_mv, noise_core_mv
+     - The rms trip noise referred to VDDIO and to vccd.
+   * - input_io_uv, input_core_uv
+     - The same rms at the comparator input.
+   * - bandwidth_io_hz, bandwidth_core_hz
+     - The comparator's bandwidth on each range, the upper end of the band.
+   * - ratio_io, ratio_core
+     - The divider ratio read from the divider run.
+   * - vref_io_nv, tap_io_nv, comparator_io_nv (and _core)
+     - Each part's density at 1 kHz in nV/√Hz.
+   * - vref_switch_io_pct, vref_switch_core_pct
+     - The share of the VREF density at 1 kHz that comes from the corrected switches (see below).
+   * - resistor_ratio
+     - The density of one res_high_po_1p41 unit at 1 kHz over 4kTR at the run's temperature. The run fails if it is more than 20 % away from 1.
+
+The kit's nfet_g5v0d10v5 reports a channel thermal noise that is too low, or negative, when it sits fully on with no drain current. This hits the bandgap run. The four switches of the trim tree between tap t8 and tsel read 55 to 75 % of 4kT gds, and the start-up's latch switch reads negative. The comparator's input switch reads 75 to 81 %. The bench therefore finds every nfet that is fully on (overdrive above 0.3 V, drain voltage below 1 mV) at the operating point and replaces its reported channel term by 4kT gds |Z|², where Z is the transimpedance from a current across the switch to the output, taken from an ac run. A nan, a negative or a missing density fails the run. The correction leaves out the gate-induced and excess channel noise of the switch, which the long-channel value at zero drain voltage does not include, and it does not touch a PMOS or an nfet with more than 1 mV across it. The corrected switches give 0.9 to 1.9 % of the VREF density at 1 kHz at tt, slow_cold and fast_hot.
