@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 import measure  # noqa: E402
+import model_noise  # noqa: E402
 import modelruns  # noqa: E402
 import spicerun  # noqa: E402
 import trim  # noqa: E402
@@ -163,6 +164,10 @@ def run():
     measure.figure("untrimmed_io_v", float(model.trip(trim_index, macro.DEFAULT_CODE, "io")))
     measure.figure("untrimmed_sigma_mv", float(np.std(untrimmed)) * 1e3)
     measure.figure("drift_mv", macro.three_sigma_bound(excursions) * 1e3)
+
+    # estimate the trip noise from .noise runs
+    for name, value in model_noise.trip_noise(folder).items():
+        measure.figure(name, value)
 
 
 if __name__ == "__main__":

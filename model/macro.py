@@ -169,8 +169,8 @@ def drift(trips, trim_index):
 
 
 def three_sigma_bound(values):
-    """The 99.865 % point of |values|, the one-sided three-sigma point of a normal spread."""
+    """The 99.73 % point of |values|, which is three sigma for a normal spread of either sign."""
     values = np.abs(np.asarray(values, dtype=float))
     if values.size < 100:
         raise ValueError(f"{values.size} draws are too few for a three-sigma point")
-    return float(np.quantile(values, 0.99865))
+    return float(np.quantile(values, 0.9973))
