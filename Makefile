@@ -6,8 +6,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 CROSSINGS := ss_cold_2v4,ff_hot_2v4,ss_lowrc_cold_3v6,ff_highrc_hot_2v4
 CROSSING_BENCHES := powerup brownout startup loop function interrupt
+RECORDS ?= $(if $(DATASHEET_RECORDS),$(DATASHEET_RECORDS),build/model/records.json)
+RUN ?=
 
-.PHONY: all sim taps layout test check blocks crossings clean
+.PHONY: all sim taps layout test check blocks crossings datasheet clean
 
 # simulate the whole macro at the typical corner
 all: sim
@@ -53,6 +55,10 @@ blocks:
 crossings:
 	signoff sim crossings/maktrip_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --samples 0 --out build/crossings -j 2
+
+# plots and tables of the datasheet from the last sign-off run and the model records
+datasheet:
+	$(PYTHON) scripts/datasheet.py --records $(RECORDS) $(if $(RUN),--run "$(RUN)")
 
 clean:
 	rm -rf build

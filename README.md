@@ -107,12 +107,16 @@ make          # simulate the whole macro at the typical corner (the function ben
 make layout     # draw the bandgap core into build/layout/ and plot it into doc/
 make check      # draw the core, run the tests, then signoff run on each configuration in signoff/
 make crossings  # each block's shortest bench at the corner crossings, outside CI
+make datasheet  # plots and tables of doc/datasheet/ from build/signoff/maktrip and build/model/records.json
 ```
+
+`make datasheet` needs matplotlib (requirements.txt). It names the run after commit HEAD when the run's inputs match it, and `RUN="..."` names it otherwise. `RECORDS=path` or DATASHEET_RECORDS points it at another model records file.
 
 `make blocks` runs the block benches of benches/blocks/ at tt, 27 C, 3.3 V through scripts/blocksim, which also takes a corner, temperature, supply and seed for a single bench (`scripts/blocksim benches/blocks/bandgap_supply.sp -c ss -t -40 -v 2.4`).
 
 ## Documents
 
+- doc/datasheet.rst is the user guide of the macro, with the tables and plots that scripts/datasheet.py writes into doc/datasheet/.
 - doc/benches.rst defines every bench and figure.
 - doc/design_review.rst keeps the review of the plan: each failing case, its severity, the fix and the run that covers it.
 - doc/layout.rst describes the drawn bandgap core, its checks and its planted fault.
