@@ -9,7 +9,7 @@ CROSSING_BENCHES := powerup brownout startup loop function interrupt
 RECORDS ?= $(if $(DATASHEET_RECORDS),$(DATASHEET_RECORDS),build/model/records.json)
 RUN ?=
 
-.PHONY: all sim taps layout test check blocks crossings datasheet clean
+.PHONY: all sim taps layout test check blocks crossings records datasheet clean
 
 # simulate the whole macro at the typical corner
 all: sim
@@ -56,8 +56,14 @@ crossings:
 	signoff sim crossings/maktrip_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --samples 0 --out build/crossings -j 2
 
+# the model's long records from the model bench of the last sign-off run
+records:
+	$(PYTHON) -m model.records build/signoff/maktrip/spec/model/tt/parameters.json \
+	  --run "$(if $(RUN),model bench of $(RUN),model bench of the sign-off run in build/signoff/maktrip), 10000 draws" \
+	  --out build/model/records.json
+
 # plots and tables of the datasheet from the last sign-off run and the model records
-datasheet:
+datasheet: records
 	$(PYTHON) scripts/datasheet.py --records $(RECORDS) $(if $(RUN),--run "$(RUN)")
 
 clean:

@@ -57,10 +57,33 @@ Figures
    * - core.port_shift_mv
      - Bench of signoff/bandgap_core.toml, on the bandgap core alone. 1.08 uA flows into each of ea, eb and vrefraw. The operating point is taken twice, from the extracted core and from cells/bandgap_core.spice, and the figure is the largest change of a port voltage (ea, eb, vrefraw, t0 to t15), drawn less schematic, with its sign.
 
+Model
+-----
+
+The model bench (benches/model_bench.py, a command bench) runs the blocks of the error model at the corner, builds the model from them (doc/model.rst), runs the trim on the transistors at 27 C, and prints the figures below, with the noise figures of the next section. Every figure except the two transistor trips comes from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - model.error_mv
+     - The magnitude of the model's trimmed VDDIO trip less the transistors', at 27 C and the run's process. The trim is run on the transistors exactly as trim.code defines it, and its code is ramped at 1 mV/us as trim.falling_io_v is. The model's trip is its ramp trip at that same code, so that both describe the same trimmed part. The magnitude is printed because the agreement holds either way.
+   * - model.signed_error_mv, model.dc_error_mv
+     - The same difference with its sign, and the difference of the DC trips at that code (model less transistors).
+   * - model.code, model.model_code
+     - The code that the trim chose on the transistors, and the code that the model picks by the same rule from its own DC trips.
+   * - model.trimmed_io_v, model.transistor_io_v
+     - The two trimmed trips that model.error_mv compares.
+   * - model.untrimmed_io_v, model.untrimmed_sigma_mv
+     - The model's ramp trip at code 1000 and 27 C without mismatch, and the sigma of that trip over the 10,000 draws of the drift figure.
+   * - model.drift_mv
+     - 10,000 parts are drawn (seed 1) from the mismatch sigmas of the block copies. Each part is trimmed at 27 C by the rule of trim.code, and its ramp trip at that code is taken from -40 to 125 C in 1 C steps. The largest excursion of each part's trip from its 27 C value is kept with its sign, and the figure is the 99.73 % point of its magnitude over the parts, which is three sigma for a normal spread of either sign.
+
 Trip noise
 ----------
 
-benches/model_noise.py estimates the noise of the trip for the error model, which calls its trip_noise(folder). To run it alone, add a [[bench]] with command = "python3 benches/model_noise.py" and the cell list of the trim bench to a copy of signoff/maktrip.toml that you keep out of the repository. The estimate comes from small-signal .noise runs of the blocks, because ngspice has no periodic noise analysis and its devices make no noise in a transient run. Each block is simulated alone at the run's corner. The bandgap runs at the default code 1000 with its straps driven as in the trim search, divider_io at 2.70 V and divider_core at 1.60 V in the released state (rail_low at vss), and the comparator on each range with pbias from a mirror stand-in and a DC servo that holds its output near half of VDDIO. The servo and the source resistances of the comparator bench are noiseless, so the divider and the bandgap are not counted twice. The VDDIO range runs the bandgap and the comparator at a VDDIO of 2.70 V, and the core range at the corner's supply.
+benches/model_noise.py estimates the noise of the trip for the error model, which calls its trip_noise(folder). The estimate comes from small-signal .noise runs of the blocks, because ngspice has no periodic noise analysis and its devices make no noise in a transient run. Each block is simulated alone at the run's corner. The bandgap runs at the default code 1000 with its straps driven as in the trim search, divider_io at 2.70 V and divider_core at 1.60 V in the released state (rail_low at vss), and the comparator on each range with pbias from a mirror stand-in and a DC servo that holds its output near half of VDDIO. The servo and the source resistances of the comparator bench are noiseless, so the divider and the bandgap are not counted twice. The VDDIO range runs the bandgap and the comparator at a VDDIO of 2.70 V, and the core range at the corner's supply.
 
 The densities of VREF, of the watched tap and of the comparator's input-referred noise are added as powers at the comparator input. The sum is integrated from 1 Hz to the comparator's bandwidth, which is the -3 dB frequency of its small-signal gain from the tap source to its output (above) in an ac run of the same bench. The rms is divided by the divider ratio of the same divider run to refer it to the rail. Noise below 1 Hz is left to the offset and drift figures, and noise above the bandwidth is not counted.
 

@@ -147,3 +147,23 @@ The plan was reviewed before design work, from the specification and the plan al
      - Minor
      - Not mended. The specification does not ask for an assertion on such short dips, and the trip is off by the VREF error for those microseconds. A restart of the release delay whenever the bandgap leaves regulation would close it. It is listed in signoff/pending.
      - tests/cases/review/supply_dips.sp, by hand
+   * - DR28
+     - The sigma table took the M2/M1 mirror ratio as a delta-VBE error alone (2.3 mV of VDDIO trip sigma), so its sum fell 4 mV short of the transistor samples, and the mirrors' weight in the spread and the drift was hidden.
+     - Minor
+     - The error model solves the cell and gives M2/M1 15.6 mV, next to the amplifier offset's 16.3 mV, with a total that agrees with the samples (doc/failures/sigma-mirror-ratio-weight.md, doc/model.rst).
+     - model bench at every corner (model.untrimmed_sigma_mv); make records
+   * - DR29
+     - The trimmed VDDIO trip drifts by 31.8 mV (3 sigma, model at tt) against the stretch row's 25 mV. 12.9 mV of it is the curvature of V_BE at the trimmed code, and the amplifier offset and the mirror ratios add most of the rest, because a PTAT trim leaves a constant error E as E (1 - T/T_trim).
+     - Minor
+     - Not mended. The model shows that the cell sits at the resistor balance with the least drift, so the row needs a smaller offset, better mirrors or a curvature correction. The stretch row is printed and listed in signoff/pending (doc/model.rst).
+     - model bench at every corner (model.drift_mv)
+   * - DR30
+     - The kit's nfet_g5v0d10v5 reports too little or negative channel noise when it sits fully on with no drain current, so a .noise run of the bandgap through its trim tree, or of the comparator through its input switch, reads low.
+     - Minor
+     - The noise estimate finds every such switch at the operating point and replaces its term by 4kT gds |Z|^2 from an ac run, and it fails on a nan, negative or missing density (doc/benches.rst).
+     - model bench at every corner (model.noise_io_mv, model.noise_core_mv, model.resistor_ratio)
+   * - DR31
+     - Two neighbouring taps wired to each other's switch in the tap tree pass the trimmed-trip rows, because the trim simply picks the other code. Only the code steps and a model of the intended taps show it.
+     - Minor
+     - The planted fault tests/faults/trim_tap_swap.patch swaps t7 and t8 in bandgap_trim. It moves model.error_mv from 0.08 to 21.8 mV at tt, and the row model_agreement catches it.
+     - [[fault]] of signoff/maktrip.toml on model_agreement

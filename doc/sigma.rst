@@ -100,6 +100,8 @@ You can repeat a row with ``scripts/blocksim benches/blocks/DECK.sp -c tt_mm -s 
      - 12.7 mV
      -
 
+The M2/M1 row above is wrong by a factor of about 7. It took the ratio error as a delta-VBE error alone and missed that it also moves the split between Q1 and R2a (doc/failures/sigma-mirror-ratio-weight.md). The error model solves the cell and gives M2/M1 15.6 mV, and its breakdown in doc/model.rst replaces this table as the parameter set of the model.
+
 The trip sensitivity to an input offset comes from benches/blocks/bandgap_offset_gain.sp, which puts a bench source of 1 mV in series with the amplifier's tsel input at the default code: the VDDIO trip moves by 27.3 mV, so the PTAT term is 0.55 of the trip. A delta-VBE error and a Q2 current error act at the same place. A mirror ratio M3/M1 scales VREF and the trip directly. The core-range column scales the bandgap's share by 1.60/2.71 and uses the core range's own comparator offset and divider ratio.
 
 The amplifier offset measured in the loop (tsel less ea in bandgap_scale.sp) is larger than the amplifier alone gives with ea held by a source (bandgap_amp_offset.sp, offset_mv, 0.452 mV). The table uses the figure in the loop, because that is the one that acts. The cause of the difference is not known yet. The string reading covers t0 to t15 only, because the segment below t15 and the bottom units end at e2, which has no port.

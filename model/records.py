@@ -59,8 +59,13 @@ def records(parameters, run, draws=DRAWS, seed=SEED):
         for rail in ("io", "core"):
             trips = model.trip(index, macro.DEFAULT_CODE, rail, alone)
             result["sigma_breakdown"][rail][source] = float(np.std(trips, ddof=1)) * 1e3
-    for rail in ("io", "core"):
-        result["sigma_breakdown"][rail]["all sources"] = float(np.std(result[f"untrimmed_{rail}_v"], ddof=1)) * 1e3
+    # drift with one source at a time, and with none
+    print("records: drift of the trimmed VDDIO trip by source", flush=True)
+    result["drift_breakdown_mv"] = {}
+    for source in ("none",) + macro.Macro.SOURCES:
+        alone = model.draws(draws, seed, only=[] if source == "none" else [source])
+        trimmed = model.trimmed("io", alone)
+        result["drift_breakdown_mv"][source] = macro.three_sigma_bound(macro.drift(trimmed, index)) * 1e3
     return result
 
 

@@ -261,3 +261,28 @@ def test_resistors_from_the_source_currents():
     values = modelruns.resistors(currents)
     for key, expected in (("r2a", r2a), ("r2b", r2b), ("r3", r3), ("r_above", above), ("r_tap", below)):
         assert values[key] == pytest.approx(expected, rel=1e-9)
+
+
+# records
+
+def test_records_of_an_ideal_cell(tmp_path):
+    from model import records
+    result = records.records(ideal_parameters(), "ideal cell", draws=300, seed=1)
+    assert len(result["untrimmed_io_v"]) == 300
+    for rail in ("io", "core"):
+        band = result[f"trimmed_{rail}_v"]
+        assert all(low < mean < high for low, mean, high in zip(band["minus_3sigma"], band["mean"], band["plus_3sigma"]))
+        assert set(result["sigma_breakdown"][rail]) == set(macro.Macro.SOURCES)
+    # the amplifier offset acts through the PTAT gain, far more than R2a does
+    assert result["sigma_breakdown"]["io"]["amplifier offset"] > 5 * result["sigma_breakdown"]["io"]["R2a"]
+
+
+def test_records_fail_on_a_missing_or_garbled_file(tmp_path):
+    from model import records
+    with pytest.raises(macro.ParameterError, match="missing"):
+        records.load(str(tmp_path / "parameters.json"))
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"temperatures_c": [27, ')
+    with pytest.raises(macro.ParameterError, match="not JSON"):
+        records.load(str(garbled))
+    assert records.main([str(garbled), "--run", "x", "--out", str(tmp_path / "out.json")]) == 1
