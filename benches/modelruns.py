@@ -54,6 +54,15 @@ def printed(text, names, what):
     return found
 
 
+def operating_point(folder, name, title, body, expressions):
+    """Values of the expressions {name: ngspice expression} at one operating point at 27 C."""
+    control = [f"option temp={SEARCH_TEMP}", "op"]
+    control += [f"let {key} = {expression}" for key, expression in expressions.items()]
+    control.append("print " + " ".join(expressions))
+    text = spicerun.run_deck(folder, name, title, body, control)
+    return printed(text, list(expressions), name)
+
+
 def table(folder, name, columns):
     return measure.read_table(os.path.join(folder, name), columns)
 
@@ -103,12 +112,9 @@ def pnp_pair_mismatch(folder, current):
     for k in range(COPIES):
         units = "\n".join(f"xq8_{k}_{unit} 0 0 e8_{k} {PNP}" for unit in range(8))
         lines.append(f"i1_{k} 0 e1_{k} {current:.4e}\nxq1_{k} 0 0 e1_{k} {PNP}\ni8_{k} 0 e8_{k} {current:.4e}\n{units}")
-    names = [f"d{k}" for k in range(COPIES)]
-    control = [f"option temp={SEARCH_TEMP}", "op"] + [f"let d{k} = v(e1_{k}) - v(e8_{k})" for k in range(COPIES)]
-    control.append("print " + " ".join(names))
-    text = spicerun.run_deck(folder, "pnp_pairs", "model pnp pairs under mismatch", "\n".join(lines), control)
-    values = printed(text, names, "pnp_pairs")
-    return np.array([values[name] for name in names])
+    values = operating_point(folder, "pnp_pairs", "model pnp pairs under mismatch", "\n".join(lines),
+                             {f"d{k}": f"v(e1_{k}) - v(e8_{k})" for k in range(COPIES)})
+    return np.array([values[f"d{k}"] for k in range(COPIES)])
 
 
 # core resistors
@@ -168,20 +174,16 @@ def core_run(folder):
     return result
 
 
+def core_sources(k):
+    return (f"vea{k}", f"veb{k}", f"vvr{k}", f"ve2_{k}", f"vt{k}")
+
+
 def core_mismatch(folder, tap=8):
     """The core's resistors at one tap in COPIES copies, each with its own draw."""
     body = MISMATCH_ON + "\n" + "\n".join(core_copy(k, tap) for k in range(COPIES))
-    control = [f"option temp={SEARCH_TEMP}", "op"]
-    names = []
-    for k in range(COPIES):
-        for source in (f"vea{k}", f"veb{k}", f"vvr{k}", f"ve2_{k}", f"vt{k}"):
-            control.append(f"let c_{source} = i({source})")
-            names.append(f"c_{source}")
-    control.append("print " + " ".join(names))
-    text = spicerun.run_deck(folder, "core_copies", "model core resistors under mismatch", body, control)
-    values = printed(text, names, "core_copies")
-    rows = [resistors([values[f"c_{source}"] for source in (f"vea{k}", f"veb{k}", f"vvr{k}", f"ve2_{k}", f"vt{k}")])
-            for k in range(COPIES)]
+    values = operating_point(folder, "core_copies", "model core resistors under mismatch", body,
+                             {f"c_{source}": f"i({source})" for k in range(COPIES) for source in core_sources(k)})
+    rows = [resistors([values[f"c_{source}"] for source in core_sources(k)]) for k in range(COPIES)]
     return {key: np.array([row[key] for row in rows]) for key in rows[0]}
 
 
@@ -202,13 +204,12 @@ vuse{k} vuse{k} 0 1.5
 """
 
 
-def amp_values(k):
-    return [f"let a_off{k} = v(eb{k}) - v(ea{k})",
-            f"let a_m1_{k} = i(vea{k})",
-            f"let a_r2_{k} = i(vi2_{k})/i(vea{k})",
-            f"let a_r3_{k} = i(vvr{k})/i(vea{k})",
-            f"let a_pb{k} = v(pb{k})",
-            f"let a_o1_{k} = v(o1_{k})"] + [f"let a_{net}_{k} = v(xamp{k}.{net})" for net in AMP_NETS]
+def amp_expressions(k):
+    """Offset, mirror ratios and nets of amplifier copy k."""
+    expressions = {f"a_off{k}": f"v(eb{k}) - v(ea{k})", f"a_r2_{k}": f"i(vi2_{k})/i(vea{k})",
+                   f"a_r3_{k}": f"i(vvr{k})/i(vea{k})", f"a_pb{k}": f"v(pb{k})", f"a_o1_{k}": f"v(o1_{k})"}
+    expressions.update({f"a_{net}_{k}": f"v(xamp{k}.{net})" for net in AMP_NETS})
+    return expressions
 
 
 def amp_run(folder, supplies, vbe_at):
@@ -216,36 +217,34 @@ def amp_run(folder, supplies, vbe_at):
 
     vbe_at(temp) gives the voltage at which ea is held.
     """
-    results = {}
-    control, names = [], []
     body = "\n".join(f"vs{k} sup{k} 0 {supply}\n" + amp_copy(k, f"sup{k}", vbe_at(SEARCH_TEMP))
                      for k, supply in enumerate(supplies))
+    control, names = [], []
     for temp in AMP_TEMPERATURES:
-        control += [f"option temp={temp}"]
-        control += [f"alter vea{k} dc {vbe_at(temp):.5f}" for k in range(len(supplies))]
+        tag = f"{temp}".replace("-", "m")
+        control += [f"option temp={temp}"] + [f"alter vea{k} dc {vbe_at(temp):.5f}" for k in range(len(supplies))]
         control.append("op")
         step = []
         for k in range(len(supplies)):
-            control += amp_values(k)
-            for quantity in ("a_off", "a_r2_", "a_r3_", "a_pb", "a_o1_") + tuple(f"a_{net}_" for net in AMP_NETS):
-                name = f"{quantity}{k}_{temp}".replace("-", "m")
-                control.append(f"let {name} = {quantity}{k}")
-                step.append(name)
+            for name, expression in amp_expressions(k).items():
+                control.append(f"let {name}_{tag} = {expression}")
+                step.append(f"{name}_{tag}")
         # print inside each operating point's plot, where its vectors live
         control.append("print " + " ".join(step))
         names += step
     text = spicerun.run_deck(folder, "amp", "model amplifier and mirror", body, control)
     values = printed(text, names, "amp")
+    results = {}
     for k, supply in enumerate(supplies):
         rows = {"offset_v": [], "ratio_m2_m1": [], "ratio_m3_m1": [], "pbias_v": [], "nets": []}
         for temp in AMP_TEMPERATURES:
-            tag = f"{k}_{temp}".replace("-", "m")
-            rows["offset_v"].append(values[f"a_off{tag}"])
-            rows["ratio_m2_m1"].append(values[f"a_r2_{tag}"])
-            rows["ratio_m3_m1"].append(values[f"a_r3_{tag}"])
-            rows["pbias_v"].append(values[f"a_pb{tag}"])
-            nets = {net: values[f"a_{net}_{tag}"] for net in AMP_NETS}
-            nets["o1"] = values[f"a_o1_{tag}"]
+            tag = f"{temp}".replace("-", "m")
+            rows["offset_v"].append(values[f"a_off{k}_{tag}"])
+            rows["ratio_m2_m1"].append(values[f"a_r2_{k}_{tag}"])
+            rows["ratio_m3_m1"].append(values[f"a_r3_{k}_{tag}"])
+            rows["pbias_v"].append(values[f"a_pb{k}_{tag}"])
+            nets = {net: values[f"a_{net}_{k}_{tag}"] for net in AMP_NETS}
+            nets["o1"] = values[f"a_o1_{k}_{tag}"]
             rows["nets"].append(nets)
         results[supply] = rows
     return results
@@ -255,20 +254,17 @@ def amp_mismatch(folder, supply, ea, pbias, nets):
     """Offset and mirror ratios of COPIES amplifiers, each with its own draw.
 
     The self-biased amplifier also has a state with no current, which the solver finds
-    first among many copies, so every copy starts from the nominal pbias.
+    first among many copies, so every copy starts from the nominal amplifier's nets.
     """
     body = MISMATCH_ON + f"\nvs sup 0 {supply}\n" + "\n".join(amp_copy(k, "sup", ea) for k in range(COPIES))
     for k in range(COPIES):
         inner = " ".join(f"v(xamp{k}.{net})={value:.4f}" for net, value in nets.items() if net != "o1")
         body += f"\n.nodeset v(pb{k})={pbias:.4f} v(eb{k})={ea:.4f} v(o1_{k})={nets['o1']:.4f} {inner}"
-    control = [f"option temp={SEARCH_TEMP}", "op"]
-    names = []
+    expressions = {}
     for k in range(COPIES):
-        control += amp_values(k)
-        names += [f"a_off{k}", f"a_r2_{k}", f"a_r3_{k}"]
-    control.append("print " + " ".join(names))
-    text = spicerun.run_deck(folder, "amp_copies", "model amplifiers under mismatch", body, control)
-    values = printed(text, names, "amp_copies")
+        expressions.update({f"a_off{k}": f"v(eb{k}) - v(ea{k})", f"a_r2_{k}": f"i(vi2_{k})/i(vea{k})",
+                            f"a_r3_{k}": f"i(vvr{k})/i(vea{k})"})
+    values = operating_point(folder, "amp_copies", "model amplifiers under mismatch", body, expressions)
     return {"offset_v": np.array([values[f"a_off{k}"] for k in range(COPIES)]),
             "ratio_m2_m1": np.array([values[f"a_r2_{k}"] for k in range(COPIES)]),
             "ratio_m3_m1": np.array([values[f"a_r3_{k}"] for k in range(COPIES)])}
@@ -281,14 +277,10 @@ def loop_mismatch(folder, supply, pbias):
         lines.append(f"xbg{k} vddio 0 0 0 0 vddio vref{k} pb{k} bandgap")
         lines.append(PBIAS_USERS.format(k=k))
         lines.append(f".nodeset v(pb{k})={pbias:.4f} v(vref{k})=0.75")
-    control = [f"option temp={SEARCH_TEMP}", "op"]
-    names = []
+    expressions = {}
     for k in range(LOOP_COPIES):
-        control += [f"let l_off{k} = v(xbg{k}.tsel) - v(xbg{k}.ea)", f"let l_vref{k} = v(vref{k})"]
-        names += [f"l_off{k}", f"l_vref{k}"]
-    control.append("print " + " ".join(names))
-    text = spicerun.run_deck(folder, "loop_copies", "model bandgaps under mismatch", "\n".join(lines), control)
-    values = printed(text, names, "loop_copies")
+        expressions.update({f"l_off{k}": f"v(xbg{k}.tsel) - v(xbg{k}.ea)", f"l_vref{k}": f"v(vref{k})"})
+    values = operating_point(folder, "loop_copies", "model bandgaps under mismatch", "\n".join(lines), expressions)
     vref = np.array([values[f"l_vref{k}"] for k in range(LOOP_COPIES)])
     if np.any((vref < 0.6) | (vref > 0.9)):
         raise measure.MeasureError(f"loop_copies: a bandgap did not start (VREF {vref.min():.3f} to {vref.max():.3f} V)")
@@ -365,15 +357,11 @@ def divider_run(folder):
 
 
 def divider_mismatch(folder):
-    control = [f"option temp={SEARCH_TEMP}", "op"]
-    names = []
+    expressions = {}
     for k in range(COPIES):
-        control += [f"let d_io{k} = v(tio{k})/{IO_SUPPLY}", f"let d_core{k} = v(tcore{k})/{CORE_RAIL}"]
-        names += [f"d_io{k}", f"d_core{k}"]
-    control.append("print " + " ".join(names))
-    text = spicerun.run_deck(folder, "divider_copies", "model dividers under mismatch",
-                             divider_body(COPIES, True), control)
-    values = printed(text, names, "divider_copies")
+        expressions.update({f"d_io{k}": f"v(tio{k})/{IO_SUPPLY}", f"d_core{k}": f"v(tcore{k})/{CORE_RAIL}"})
+    values = operating_point(folder, "divider_copies", "model dividers under mismatch", divider_body(COPIES, True),
+                             expressions)
     return {"io": np.array([values[f"d_io{k}"] for k in range(COPIES)]),
             "core": np.array([values[f"d_core{k}"] for k in range(COPIES)])}
 

@@ -455,11 +455,11 @@ def save(fig, path, title, footer):
     log(f"wrote {path} ({size // 1024} kB)")
 
 
-def limit_lines(axis, low, high):
-    label = "limits"
+def limit_lines(axis, low, high, label="limits", vertical=False):
+    draw = axis.axvline if vertical else axis.axhline
     for value in (low, high):
         if value is not None:
-            axis.axhline(value, color="0.45", linestyle="--", linewidth=0.9, label=label)
+            draw(value, color="0.45", linestyle="--", linewidth=0.9, label=label)
             label = None
 
 
@@ -609,19 +609,11 @@ def plot_histogram(trips, draws, limit, path, footer):
     axis.stairs(scaled, edges, color="tab:red", linewidth=1.4,
                 label=f"model, {len(draws)} draws scaled to {len(trips)}, mean {draws.mean():.4f} V, "
                       f"sigma {draws.std(ddof=1) * 1e3:.1f} mV")
-    limit_lines_vertical(axis, low, high)
+    limit_lines(axis, low, high, label="limits of mean ±3 sigma", vertical=True)
     axis.set_xlabel("Untrimmed falling trip, VDDIO range, code 1000 (V)")
     axis.set_ylabel("Samples per 10 mV")
     axis.legend(loc="upper left")
     save(fig, path, "Untrimmed VDDIO trip under mismatch at tt, 27 C (trip_io bench and model)", footer)
-
-
-def limit_lines_vertical(axis, low, high):
-    label = "limits of mean ±3 sigma"
-    for value in (low, high):
-        if value is not None:
-            axis.axvline(value, color="0.45", linestyle="--", linewidth=0.9, label=label)
-            label = None
 
 
 def plot_model_trimmed(records, rows, path, footer):
