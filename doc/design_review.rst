@@ -153,7 +153,7 @@ The plan was reviewed before design work, from the specification and the plan al
      - The error model solves the cell and gives M2/M1 15.6 mV, next to the amplifier offset's 16.3 mV, with a total that agrees with the samples (doc/failures/sigma-mirror-ratio-weight.md, doc/model.rst).
      - model bench at every corner (model.untrimmed_sigma_mv); make records
    * - DR29
-     - The trimmed VDDIO trip drifts by 31.8 mV (3 sigma, model at tt) against the stretch row's 25 mV. 12.9 mV of it is the curvature of V_BE at the trimmed code, and the amplifier offset and the mirror ratios add most of the rest, because a PTAT trim leaves a constant error E as E (1 - T/T_trim).
+     - The trimmed VDDIO trip drifts by 31.6 mV (3 sigma, model at tt) against the stretch row's 25 mV. 12.9 mV of it is the curvature of V_BE at the trimmed code, and the amplifier offset and the mirror ratios add most of the rest, because a PTAT trim leaves a constant error E as E (1 - T/T_trim).
      - Minor
      - Not mended. The model shows that the cell sits at the resistor balance with the least drift, so the row needs a smaller offset, better mirrors or a curvature correction. The stretch row is printed and listed in signoff/pending (doc/model.rst).
      - model bench at every corner (model.drift_mv)

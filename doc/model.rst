@@ -137,7 +137,7 @@ The M2/M1 ratio weighs far more than doc/sigma.rst estimated. A ratio error e in
 Trimmed drift
 -------------
 
-The stretch row trimmed_drift asks for 25 mV. The model gives 31.6 mV over 10,000 draws at tt (31.8 mV with the bench's draws), so the row is not met. Without mismatch the trimmed trip moves by 12.9 mV between 27 C and -40 C, from the curvature of V_BE. With one source at a time the 3-sigma drift is 27.1 mV for the amplifier offset and 22.2 mV for each mirror ratio, and 17.7 mV for each of the small sources. The small sources already lift it from 12.9 mV, because they push some parts to the next code, whose PTAT share gives a larger curve.
+The stretch row trimmed_drift asks for 25 mV. The model gives 31.6 mV over 10,000 draws at tt, so the row is not met. Without mismatch the trimmed trip moves by 12.9 mV between 27 C and -40 C, from the curvature of V_BE. With one source at a time the 3-sigma drift is 27.1 mV for the amplifier offset and 22.2 mV for each mirror ratio, and 17.7 mV for each of the small sources. The small sources already lift it from 12.9 mV, because they push some parts to the next code, whose PTAT share gives a larger curve.
 
 Scaling R2a and R2b in the model, with R3 scaled to keep the trip at 2.71 V, moves the drift to 33.2 mV at 0.98 and 33.6 mV at 1.02, so the cell sits at the balance that gives the least drift. A drift within 25 mV needs a smaller amplifier offset and better mirror matching together, or a curvature correction. The larger input pair that would halve the offset made the loop cycle on a fast supply ramp (doc/failures/bandgap-amplifier-large-pair.md).
 

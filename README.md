@@ -100,14 +100,15 @@ Rows that are not met, and parts that are not built yet, are listed in signoff/p
 
 ## Use
 
-The project needs ngspice, Magic, the SKY130 kit under $PDK_ROOT (sky130A), Python 3 with numpy and pytest, a Python with KLayout's module in $PYTHON_EXE (for the layout plot), and `signoff`, the sign-off tool that judges every row of the specification. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The macro is analog and holds no synthesised logic, so it has no logic bench and no flow script. The project needs ngspice, Magic, the SKY130 kit under $PDK_ROOT (sky130A), Python 3 with numpy and pytest (and matplotlib for the datasheet), a Python with KLayout's module in $PYTHON_EXE (for the layout plot), and `signoff`, the sign-off tool that judges every row of the specification. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make          # simulate the whole macro at the typical corner (the function bench)
 make layout     # draw the bandgap core into build/layout/ and plot it into doc/
 make check      # draw the core, run the tests, then signoff run on each configuration in signoff/
 make crossings  # each block's shortest bench at the corner crossings, outside CI
-make datasheet  # plots and tables of doc/datasheet/ from build/signoff/maktrip and build/model/records.json
+make records    # the model's long records (10,000 draws) from the model bench of the last sign-off run
+make datasheet  # make records, then the plots and tables of doc/datasheet/ from build/signoff/maktrip
 ```
 
 `make datasheet` needs matplotlib (requirements.txt). It names the run after commit HEAD when the run's inputs match it, and `RUN="..."` names it otherwise. `RECORDS=path` or DATASHEET_RECORDS points it at another model records file.
@@ -118,9 +119,10 @@ make datasheet  # plots and tables of doc/datasheet/ from build/signoff/maktrip 
 
 - doc/datasheet.rst is the user guide of the macro, with the tables and plots that scripts/datasheet.py writes into doc/datasheet/.
 - doc/benches.rst defines every bench and figure.
+- doc/model.rst describes the error model (model/), its equations and block runs, and what it shows.
 - doc/design_review.rst keeps the review of the plan: each failing case, its severity, the fix and the run that covers it.
 - doc/layout.rst describes the drawn bandgap core, its checks and its planted fault.
 - doc/failures/ holds a note for each design failure met so far, with its cause and fix.
 - doc/crossings.rst gives the corner crossings that `make crossings` runs outside CI, and their results.
-- doc/sigma.rst gives each mismatch source's sigma from its own block bench, and its share of the trip sigma.
+- doc/sigma.rst gives each mismatch source's sigma from its own block bench, as first estimated; the model's breakdown in doc/model.rst replaces it.
 - tests/cases/review/ holds the case decks of the review of the changed design, run by hand outside CI.
