@@ -47,17 +47,10 @@ xcarm armed vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xas1 set pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xas2 armed kick_n set vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
-* follow VDDIO into peak, latched off once VDDIO collapses
-* The switch is on while VDDIO is healthy, so peak sits at VDDIO with no diode drop.
-* It tracks a 1 V/us fall, but lags a fall of tens of ns, and the detector then fires.
-xpf peak collapse vddio peak sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xcp peak vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* detect a collapse, an inverter run from peak with VDDIO as its input
-* Skewed to a low threshold: after a 3.6 to 2.4 V step the NMOS has 1.5 V of
-* overdrive against the PMOS's few hundred millivolts, so collapse stays low.
-xdp collapse vddio peak peak sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn collapse vddio vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* detect a VDDIO collapse
+* collapse stays low through a 3.6 to 2.4 V step, so such a step leaves the
+* start-up disarmed.
+xcollapse vddio vss collapse collapse_detect
 
 * re-arm on a collapse
 xar armed collapse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -24,12 +24,8 @@ xndis ramp enable_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.
 
 * empty the capacitor when VDDIO collapses
 * The 5 pF keeps its charge through a short interruption, so the delay would not
-* start again. W 4 empties it from 3.6 V within the 100 ns interruption. The
-* detector is a copy of the one in reset_logic and draws no current at rest.
-xpf peak collapse vddio peak sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xcp peak vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xdp collapse vddio peak peak sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn collapse vddio vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* start again. W 4 empties it from 3.6 V within the 100 ns interruption.
+xcollapse vddio vss collapse collapse_detect
 xnempty ramp collapse vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * threshold, the charge current into 3.5 Mohm

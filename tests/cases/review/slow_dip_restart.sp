@@ -23,10 +23,10 @@ cload_core rst_core 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vddio_io) v(rst_io) v(xio.vref) v(xio.pbias) v(xio.xbg.xstart.armed) v(xio.xbg.xstart.collapse) v(xio.xbg.xstart.peak) v(xio.xrst.collapse) v(xio.xrst.ready) v(xio.good) v(xio.done) v(xio.rail_ok) v(vddio_core) v(rst_core) v(xcore.vref) v(xcore.pbias) v(xcore.xbg.xstart.armed) v(xcore.xbg.xstart.collapse) v(xcore.good) v(xcore.done)
+save v(vddio_io) v(rst_io) v(xio.vref) v(xio.pbias) v(xio.xbg.xstart.armed) v(xio.xbg.xstart.collapse) v(xio.xbg.xstart.xcollapse.peak) v(xio.xrst.collapse) v(xio.xrst.ready) v(xio.good) v(xio.done) v(xio.rail_ok) v(vddio_core) v(rst_core) v(xcore.vref) v(xcore.pbias) v(xcore.xbg.xstart.armed) v(xcore.xbg.xstart.collapse) v(xcore.good) v(xcore.done)
 echo "slow_dip_restart: transient"
 tran 0.05u 400u 0 0.2u
-wrdata slow_dip_restart.txt v(vddio_io) v(rst_io) v(xio.vref) v(xio.pbias) v(xio.xbg.xstart.armed) v(xio.xbg.xstart.collapse) v(xio.xbg.xstart.peak) v(xio.xrst.collapse) v(xio.xrst.ready) v(xio.good) v(xio.done) v(xio.rail_ok) v(vddio_core) v(rst_core) v(xcore.vref) v(xcore.pbias) v(xcore.xbg.xstart.armed) v(xcore.xbg.xstart.collapse) v(xcore.good) v(xcore.done)
+wrdata slow_dip_restart.txt v(vddio_io) v(rst_io) v(xio.vref) v(xio.pbias) v(xio.xbg.xstart.armed) v(xio.xbg.xstart.collapse) v(xio.xbg.xstart.xcollapse.peak) v(xio.xrst.collapse) v(xio.xrst.ready) v(xio.good) v(xio.done) v(xio.rail_ok) v(vddio_core) v(rst_core) v(xcore.vref) v(xcore.pbias) v(xcore.xbg.xstart.armed) v(xcore.xbg.xstart.collapse) v(xcore.good) v(xcore.done)
 meas tran vref_io_end avg v(xio.vref) from=380u to=400u
 meas tran vref_core_end avg v(xcore.vref) from=380u to=400u
 meas tran rst_io_end avg v(rst_io) from=380u to=400u

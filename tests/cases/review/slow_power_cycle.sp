@@ -27,7 +27,7 @@ cload_core rst_core 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vddio_io) v(rst_io) v(xio.vref) v(xio.pbias) v(xio.xbg.o1) v(xio.xbg.xstart.armed) v(xio.xbg.xstart.kick_n) v(xio.xbg.xstart.collapse) v(xio.xbg.xstart.peak) v(xio.xrst.collapse) v(xio.xrst.ready) v(xio.good) v(xio.done) v(xio.rail_ok) v(vddio_core) v(rst_core) v(xcore.vref) v(xcore.pbias) v(xcore.xbg.xstart.armed) v(xcore.xbg.xstart.collapse) v(xcore.good) v(xcore.done)
+save v(vddio_io) v(rst_io) v(xio.vref) v(xio.pbias) v(xio.xbg.o1) v(xio.xbg.xstart.armed) v(xio.xbg.xstart.kick_n) v(xio.xbg.xstart.collapse) v(xio.xbg.xstart.xcollapse.peak) v(xio.xrst.collapse) v(xio.xrst.ready) v(xio.good) v(xio.done) v(xio.rail_ok) v(vddio_core) v(rst_core) v(xcore.vref) v(xcore.pbias) v(xcore.xbg.xstart.armed) v(xcore.xbg.xstart.collapse) v(xcore.good) v(xcore.done)
 echo "slow_power_cycle: transient"
 let tstop = $&tend
 let tmax = (tend - 80u)/4000
@@ -35,7 +35,7 @@ if tmax < 0.2u
   let tmax = 0.2u
 end
 tran 0.05u $&tstop 0 $&tmax
-wrdata slow_power_cycle.txt v(vddio_io) v(rst_io) v(xio.vref) v(xio.pbias) v(xio.xbg.o1) v(xio.xbg.xstart.armed) v(xio.xbg.xstart.kick_n) v(xio.xbg.xstart.collapse) v(xio.xbg.xstart.peak) v(xio.xrst.collapse) v(xio.xrst.ready) v(xio.good) v(xio.done) v(xio.rail_ok) v(vddio_core) v(rst_core) v(xcore.vref) v(xcore.pbias) v(xcore.xbg.xstart.armed) v(xcore.xbg.xstart.collapse) v(xcore.good) v(xcore.done)
+wrdata slow_power_cycle.txt v(vddio_io) v(rst_io) v(xio.vref) v(xio.pbias) v(xio.xbg.o1) v(xio.xbg.xstart.armed) v(xio.xbg.xstart.kick_n) v(xio.xbg.xstart.collapse) v(xio.xbg.xstart.xcollapse.peak) v(xio.xrst.collapse) v(xio.xrst.ready) v(xio.good) v(xio.done) v(xio.rail_ok) v(vddio_core) v(rst_core) v(xcore.vref) v(xcore.pbias) v(xcore.xbg.xstart.armed) v(xcore.xbg.xstart.collapse) v(xcore.good) v(xcore.done)
 let tlate = tend - 20u
 meas tran vref_io_end avg v(xio.vref) from=$&tlate to=$&tend
 meas tran vref_core_end avg v(xcore.vref) from=$&tlate to=$&tend

@@ -28,7 +28,7 @@ range and the trim pins are static straps and must be driven. No pull-downs are 
 
 ## Cells
 
-Each cell is a hand-written SPICE subcircuit in cells/, with the reason for each size beside the device. bandgap.spice and maktrip.spice only connect leaves. A VDDIO collapse is detected inside each cell that needs it by the same circuit, which draws no current at rest: a node (peak) that keeps the last VDDIO through a long PMOS, and an inverter run from peak with VDDIO as its input, which fires below a VDDIO of 1.1 to 1.6 V.
+Each cell is a hand-written SPICE subcircuit in cells/, with the reason for each size beside the device. bandgap.spice and maktrip.spice only connect leaves. Each cell that must clear its state on a VDDIO collapse holds its own instance of collapse_detect, and reset_logic, deglitch and supply_good each hold their own instance of undervoltage_detect, so no detector is shared between cells.
 
 | Cell | Contents |
 |---|---|
@@ -42,6 +42,8 @@ Each cell is a hand-written SPICE subcircuit in cells/, with the reason for each
 | supply_good | Holds reset until the bandgap loop has headroom and the core current is live, cleared on a VDDIO collapse |
 | release_timer | Bandgap current into a MIM capacitor, started once supply_good holds and emptied on a VDDIO collapse |
 | reset_logic | Gates, output buffer, the pull-up that holds rst_n low from 1.2 V, and the hold that keeps rst_n asserted through a VDDIO collapse and for a few hundred ns after it |
+| collapse_detect | Fires below a VDDIO of 1.1 to 1.6 V and draws no current at rest: a node (peak) that keeps the last VDDIO through a long PMOS, and an inverter run from peak with VDDIO as its input |
+| undervoltage_detect | Flags VDDIO below 1.27 to 2.05 V over corners with no bandgap bias (about 0.6 uA), held for 0.4 to 1 us after a collapse or a dip |
 
 ## Results
 
