@@ -101,6 +101,33 @@ xnbuf2 good good_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.2
 * detect VDDIO below about 2 V
 xundervoltage vddio vss collapse under undervoltage_detect
 
+* flag a short VDDIO dip, starved high
+* A dip of 0.1 to 1 us that stays above the collapse detector ends before the
+* under-voltage detector fires, yet it upsets the bandgap for several us. fast sits a
+* PMOS threshold below VDDIO like sense, and 50 fF to VDDIO makes it follow a fast fall
+* at once, so the NMOS lets go of starved while VDDIO is low. Dips to 1.6 V at tt and to
+* 2.0 V at ss, -40 C are caught, a dip to 2.0 V at tt is not. A resistor under fast would pull it back up from the charge on its
+* own length, so fast is pulled down by a mirror copy of about 0.14 uA instead. The
+* flag draws about 0.6 uA in all.
+xfcopy nbias pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xfnbias nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfsink fast nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfdiode fast fast vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xfcu fast vddio sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* W 2 keeps the load on starved small
+xfn starved fast vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* W 1 L 20 copy, about 0.28 uA, lifts starved within a few tens of ns
+xfp starved pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfip starved_n starved vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfin starved_n starved vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* drop good on a short dip and empty good_raw
+* The first buffer stage is too slow to follow a 0.1 us dip, so good_n is pulled up
+* directly. good returns once good_raw has refilled, and the release timer, emptied
+* meanwhile, runs its whole delay again, which covers the bandgap's recovery.
+xpstarved good_n starved_n vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnstarved good_raw starved vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
 * pull decide and good_raw low while VDDIO is under
 * At a deep brown-out when cold the pair starves and decide would keep its last level
 * as charge.
