@@ -19,7 +19,7 @@ Both attempts add a dip detector to supply_good, which has the mirror bias, and 
 
 ## Runs
 
-supply_dips.sp, run with tests/cases/review/runcase and read with events.py. The figure is the time rst_n stays released after VDDIO is back with VREF more than 1 % off, for the dips of 0.1, 0.3 and 1 us (the 3 and 10 us dips read 0 in every run). The runs at 1.6 and 2.0 V before the fix used a copy of the deck that saves more nodes.
+supply_dips.sp, run with tests/cases/review/runcase and read with events.py. The figure is the time rst_n stays released after VDDIO is back with VREF more than 1 % off, for the dips of 0.1, 0.3 and 1 us (the 3 and 10 us dips read 0 in every run). The runs at 1.6 and 2.0 V before the fix and the runs of attempt 1 used a copy of the deck that saves more nodes and is otherwise the same.
 
 | Run | Bottom | VDDIO range (us) | Core range (us) |
 |---|---|---|---|
@@ -38,6 +38,8 @@ supply_dips.sp, run with tests/cases/review/runcase and read with events.py. The
 | attempt 2, tt | 2.0 V | 0.43, 2.39, 0.01 | 0.02, 0.03, 2.16 |
 | attempt 2, slow_cold | 2.0 V | 0, 0, 0 | 0, 0, 0 |
 
+At fast_hot (1.3 V, attempt 2 only) the 0.1 us dip is not caught and leaves VREF more than 1 % off for 2.54 us (VDDIO range) and 1.94 us (core range), while the longer dips are caught and release 15.8 to 20.9 us after VDDIO is back with VREF within 1 %.
+
 With attempt 2, every dip that is caught asserts rst_n before VDDIO is back, and rst_n is released 18.6 to 24.0 us after VDDIO is back at tt and 21.9 to 28.0 us at slow_cold.
 
 The benches of attempt 2 were run with `signoff sim` on the schematic with the extracted core, next to the same runs on the cells before the fix. Every row read is met.
@@ -55,8 +57,8 @@ The benches of attempt 2 were run with `signoff sim` on the schematic with the e
 | powerup, fast_hot | release_us 25.17, release_margin_us 11.47 | release_us 25.18, release_margin_us 10.92 |
 | powerup, crossing ff_highrc_hot_2v4 | release_us 37.61, release_margin_us 18.45 | release_us 37.72, release_margin_us 18.25 |
 
-The crossing leaves 2.28 us to the own row powerup_release_margin (40 us), 0.11 us less than before. function, brownout and interrupt were also run with attempt 2 at slow_cold and fast_hot: function errors 0, assert_us 1.487 and 1.191, interrupt runt_ns 0 with at least 10.1 us of margin. There is no run of these before the fix on the same setup. The startup run at tt also ran the own row startup_cold_mismatch in part before it was stopped: 30 samples at -40 C gave 16.26 to 17.14 us, and 4 of 30 at 125 C gave 20.41 to 20.74 us. Not run with attempt 2: the trim, codes, trip_io, trip_core and loop benches, the spread rows, and every bench at the other crossings.
+The crossing leaves 2.28 us to the own row powerup_release_margin (40 us), 0.11 us less than before. function, brownout and interrupt were also run with attempt 2 at slow_cold and fast_hot: function errors 0, assert_us 1.487 and 1.191, interrupt runt_ns 0 with at least 10.1 us of margin. There is no run of these before the fix on the same setup. With attempt 2, function gave 0 errors at the four crossings of doc/crossings.rst, glitch gave low_ns 0 and vref_shift_mv -3.75 at slow_cold and -3.22 at fast_hot (-3.74 and -3.22 before the fix), and supply at fast_hot rose from 15.97 to 16.60 uA. supply cannot run at slow_cold, where the VDDIO-range macro sits at 2.4 V below its trip, before or after the fix, and its row is held at tt only. The startup run at tt also ran the own row startup_cold_mismatch in part before it was stopped: 30 samples at -40 C gave 16.26 to 17.14 us, and 4 of 30 at 125 C gave 20.41 to 20.74 us. Not run with attempt 2: the trim, codes, trip_io, trip_core and loop benches, the spread rows, and every bench at the other crossings.
 
 ## Status
 
-Mended for dips to 1.3 and 1.6 V at tt and slow_cold, and to 2.0 V at slow_cold, including the 1 us dip to 1.3 V of release-fast-fall-low-hold.md. A dip to 2.0 V at tt is still not caught and leaves VREF more than 1 % off for up to 2.39 us while rst_n is released. The detector's firing point is set by a PMOS and an NMOS threshold, not by the reference, so it lies about 0.3 V higher at ss, -40 C than at tt, as the under-voltage detector's does (1.73 and 2.05 V). Raising it to catch 2.0 V at tt would bring it to about 2.4 V at ss, -40 C, where fast now sits about 0.3 V above the NMOS threshold at a steady 2.4 V, and the core range would then reset on the 3.6 to 2.4 V steps of the function profile. Dips shorter than 0.1 us were not run.
+Mended for dips to 1.3 and 1.6 V at tt and slow_cold, and to 2.0 V at slow_cold, including the 1 us dip to 1.3 V of release-fast-fall-low-hold.md. A dip to 2.0 V at tt is still not caught and leaves VREF more than 1 % off for up to 2.39 us while rst_n is released. The detector's firing point is set by a PMOS and an NMOS threshold, not by the reference, so it lies about 0.3 V higher at ss, -40 C than at tt, as the under-voltage detector's does (1.73 and 2.05 V). Raising it to catch 2.0 V at tt would bring it to about 2.4 V at ss, -40 C, where fast now sits about 0.3 V above the NMOS threshold at a steady 2.4 V, and the core range would then reset on the 3.6 to 2.4 V steps of the function profile. At fast_hot the firing point is lowest, and a 0.1 us dip to 1.3 V ends before good falls. Dips shorter than 0.1 us were not run.

@@ -20,7 +20,7 @@ The results below are those of the cells on which the cases were written. The ce
 | Deck | Event | Result (schematic) |
 |---|---|---|
 | brownout_hold.sp | VDDIO falls at 1 V/us (perv) to bottom and stays there for 300 us | Fails at -40 C (slow_cold, ss and tt): with bottom between 1.4 and 1.5 V (VDDIO range) or 1.4 and 1.6 V (core range), rst_n is asserted and then released again about 25 to 32 us later, with VREF at 0.17 to 0.56 V, for the rest of the hold. Holds at 1.3 and 1.7 V, at 27 C and at 125 C. Holds at 0.8 and 1.0 V restart and release with VREF settled (tt, slow_cold, fast_hot, ff_highrc_hot). With perv=5n and bottom 1.3 V at slow_cold, rst_n is released for 32 us at 1.3 V before it is asserted |
-| supply_dips.sp | Dips to bottom (1.0 to 2.0 V) for 0.1 to 10 us with 10 ns edges | Dips of 0.1 and 0.3 us to 1.3 to 2.0 V assert nothing while VREF falls up to 20 % and stays out of 1 % for up to 7 us. At slow_cold a 10 us dip to 1.3 V never asserts the VDDIO range. With the dip detector of DR28, every dip to 1.3 and 1.6 V at tt and slow_cold, and to 2.0 V at slow_cold, asserts rst_n and releases 18.6 to 28.0 us after VDDIO is back with VREF within 1 %. Dips to 2.0 V at tt still leave VREF out of 1 % for up to 2.39 us while released |
+| supply_dips.sp | Dips to bottom (1.0 to 2.0 V) for 0.1 to 10 us with 10 ns edges | Dips of 0.1 and 0.3 us to 1.3 to 2.0 V assert nothing while VREF falls up to 20 % and stays out of 1 % for up to 7 us. At slow_cold a 10 us dip to 1.3 V never asserts the VDDIO range. With the dip detector of DR28, every dip to 1.3 and 1.6 V at tt and slow_cold, and to 2.0 V at slow_cold, asserts rst_n and releases 18.6 to 28.0 us after VDDIO is back with VREF within 1 %. Dips to 2.0 V at tt, and the 0.1 us dip to 1.3 V at fast_hot, still leave VREF out of 1 % for up to 2.39 and 2.54 us while released |
 | short_interruptions.sp | Interruptions to 0 V (bottom) of 2 to 100 ns with 5 ns edges (edge) | Full-swing runts of rst_n with VREF 12 to 17 % low: 183 ns (VDDIO range) and 74 ns (core range) after 10 ns at fast_hot, 71 ns after 10 ns with 10 ns edges at fast_hot, 25 ns and 75 ns after 50 ns at slow_cold, 127 ns (core range) after 50 ns at ff_highrc_hot. None at tt, and none to 0.5 V at tt or fast_hot |
 | interruption_burst.sp | Twelve 20 ns interruptions every 0.4 us | No runt at tt, slow_cold and fast_hot |
 | slow_power_cycle.sp | Down to 0 V and back over tfall and trise (3.3 us or 3.3 ms) | Restarts and releases with VREF settled at every corner run |
