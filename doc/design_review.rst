@@ -151,4 +151,4 @@ The plan was reviewed before design work, from the specification and the plan al
      - The dips of DR27, run with supply_dips.sp at tt and slow_cold to 1.3, 1.6 and 2.0 V: rst_n stayed released with VREF more than 1 % off for up to 5.3 us (tt, 0.3 us to 1.3 V) and 4.1 us (slow_cold, 1 us to 1.6 V).
      - Minor
      - supply_good holds a dip detector whose firing point is set by device thresholds, not by the reference: a node a PMOS threshold below VDDIO, tied to VDDIO by 50 fF so that it follows a fast fall and pulled down by a mirror copy, that drops good within 70 to 100 ns of the fall. The release timer empties and runs its whole delay again. Dips to 1.3 and 1.6 V at tt and slow_cold, and to 2.0 V at slow_cold, now release 18.6 to 28.0 us after VDDIO is back with VREF within 1 %, which also closes the 1 us dip of DR25. A dip to 2.0 V at tt is not caught and leaves VREF off for up to 2.39 us while released, because a firing point that high at tt lies near 2.4 V at ss, -40 C, and at fast_hot a 0.1 us dip to 1.3 V ends before good falls (2.54 us off). Supply current rises by 0.6 uA (doc/failures/release-short-dips-vref.md).
-     - tests/cases/review/supply_dips.sp at tt and slow_cold, by hand; function, brownout and interrupt at tt, slow_cold and fast_hot; glitch, supply and startup at tt; powerup at tt, slow_cold, fast_hot and the crossing ff_highrc_hot_2v4
+     - tests/cases/review/supply_dips.sp at tt and slow_cold, by hand; function, brownout and interrupt at tt, slow_cold and fast_hot; glitch at tt, slow_cold and fast_hot; supply at tt; startup and loop at tt, slow_cold and fast_hot; powerup at tt, slow_cold, fast_hot and the crossing ff_highrc_hot_2v4; function at the four crossings

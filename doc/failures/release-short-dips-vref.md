@@ -52,12 +52,17 @@ The benches of attempt 2 were run with `signoff sim` on the schematic with the e
 | glitch, tt | low_ns 0, vref_shift_mv -3.66 | low_ns 0, vref_shift_mv -3.69 |
 | supply, tt | idd_ua 13.98 | idd_ua 14.58 |
 | startup, tt | settle_us 20.16 | settle_us 20.42 |
+| startup, slow_cold | settle_us 24.87 | settle_us 25.04 |
+| startup, fast_hot | settle_us 13.79 | settle_us 13.50 |
+| loop, tt | phase_margin_deg 81.41 | phase_margin_deg 80.79 |
+| loop, slow_cold | phase_margin_deg 78.87 | phase_margin_deg 78.11 |
+| loop, fast_hot | phase_margin_deg 85.88 | phase_margin_deg 85.45 |
 | powerup, tt | release_us 31.30, release_margin_us 13.45 | release_us 30.99, release_margin_us 12.98 |
 | powerup, slow_cold | release_us 33.85, release_margin_us 18.44 | release_us 34.23, release_margin_us 18.61 |
 | powerup, fast_hot | release_us 25.17, release_margin_us 11.47 | release_us 25.18, release_margin_us 10.92 |
 | powerup, crossing ff_highrc_hot_2v4 | release_us 37.61, release_margin_us 18.45 | release_us 37.72, release_margin_us 18.25 |
 
-The crossing leaves 2.28 us to the own row powerup_release_margin (40 us), 0.11 us less than before. function, brownout and interrupt were also run with attempt 2 at slow_cold and fast_hot: function errors 0, assert_us 1.487 and 1.191, interrupt runt_ns 0 with at least 10.1 us of margin. There is no run of these before the fix on the same setup. With attempt 2, function gave 0 errors at the four crossings of doc/crossings.rst, glitch gave low_ns 0 and vref_shift_mv -3.75 at slow_cold and -3.22 at fast_hot (-3.74 and -3.22 before the fix), and supply at fast_hot rose from 15.97 to 16.60 uA. supply cannot run at slow_cold, where the VDDIO-range macro sits at 2.4 V below its trip, before or after the fix, and its row is held at tt only. The startup run at tt also ran the own row startup_cold_mismatch in part before it was stopped: 30 samples at -40 C gave 16.26 to 17.14 us, and 4 of 30 at 125 C gave 20.41 to 20.74 us. Not run with attempt 2: the trim, codes, trip_io, trip_core and loop benches, the spread rows, and every bench at the other crossings.
+The two mirror copies add gate load on pbias, which costs up to 0.8 degrees of loop margin. The crossing leaves 2.28 us to the own row powerup_release_margin (40 us), 0.11 us less than before. function, brownout and interrupt were also run with attempt 2 at slow_cold and fast_hot: function errors 0, assert_us 1.487 and 1.191, interrupt runt_ns 0 with at least 10.1 us of margin. There is no run of these before the fix on the same setup. With attempt 2, function gave 0 errors at the four crossings of doc/crossings.rst, glitch gave low_ns 0 and vref_shift_mv -3.75 at slow_cold and -3.22 at fast_hot (-3.74 and -3.22 before the fix), and supply at fast_hot rose from 15.97 to 16.60 uA. supply cannot run at slow_cold, where the VDDIO-range macro sits at 2.4 V below its trip, before or after the fix, and its row is held at tt only. The startup run at tt also ran the own row startup_cold_mismatch in part before it was stopped: 30 samples at -40 C gave 16.26 to 17.14 us, and 4 of 30 at 125 C gave 20.41 to 20.74 us. Not run with attempt 2: the trim, codes, trip_io and trip_core benches, the spread rows, the rest of startup_cold_mismatch, and every bench but function and powerup at the crossings.
 
 ## Status
 
