@@ -145,24 +145,29 @@ The plan was reviewed before design work, from the specification and the plan al
    * - DR27
      - Dips that stay above both detectors (to 1.3 to 2.0 V for 0.1 to 1 us) assert nothing, and VREF stays more than 1 % off for up to 7 us afterwards while rst_n is released.
      - Minor
-     - Not mended. The specification does not ask for an assertion on such short dips, and the trip is off by the VREF error for those microseconds. A restart of the release delay whenever the bandgap leaves regulation would close it. It is listed in signoff/pending.
+     - The specification does not ask for an assertion on such short dips, and the trip is off by the VREF error for those microseconds. A restart of the release delay whenever VREF leaves 1 % cannot be used, because the 10 ns steps between 2.4 and 3.6 V, where rst_n must stay released, move VREF by up to 1.8 %. The release delay now restarts on a dip by level instead (DR28).
      - tests/cases/review/supply_dips.sp, by hand
    * - DR28
+     - The dips of DR27, run with supply_dips.sp at tt and slow_cold to 1.3, 1.6 and 2.0 V: rst_n stayed released with VREF more than 1 % off for up to 5.3 us (tt, 0.3 us to 1.3 V) and 4.1 us (slow_cold, 1 us to 1.6 V).
+     - Minor
+     - supply_good holds a dip detector whose firing point is set by device thresholds, not by the reference: a node a PMOS threshold below VDDIO, tied to VDDIO by 50 fF so that it follows a fast fall and pulled down by a mirror copy, that drops good within 70 to 100 ns of the fall. The release timer empties and runs its whole delay again. Dips to 1.3 and 1.6 V at tt and slow_cold, and to 2.0 V at slow_cold, now release 18.6 to 28.0 us after VDDIO is back with VREF within 1 %, which also closes the 1 us dip of DR25. A dip to 2.0 V at tt is not caught and leaves VREF off for up to 2.39 us while released, because a firing point that high at tt lies near 2.4 V at ss, -40 C, and at fast_hot a 0.1 us dip to 1.3 V ends before good falls (2.54 us off). Supply current rises by 0.6 uA (doc/failures/release-short-dips-vref.md).
+     - tests/cases/review/supply_dips.sp at tt and slow_cold, by hand; function, brownout and interrupt at tt, slow_cold and fast_hot; glitch at tt, slow_cold and fast_hot; supply at tt; startup and loop at tt, slow_cold and fast_hot; powerup at tt, slow_cold, fast_hot and the crossing ff_highrc_hot_2v4; function at the four crossings
+   * - DR29
      - The sigma table took the M2/M1 mirror ratio as a delta-VBE error alone (2.3 mV of VDDIO trip sigma), so its sum fell 4 mV short of the transistor samples, and the mirrors' weight in the spread and the drift was hidden.
      - Minor
      - The error model solves the cell and gives M2/M1 15.6 mV, next to the amplifier offset's 16.3 mV, with a total that agrees with the samples (doc/failures/sigma-mirror-ratio-weight.md, doc/model.rst).
      - model bench at every corner (model.untrimmed_sigma_mv); make records
-   * - DR29
+   * - DR30
      - The trimmed VDDIO trip drifts by 31.6 mV (3 sigma, model at tt) against the stretch row's 25 mV. 12.9 mV of it is the curvature of V_BE at the trimmed code, and the amplifier offset and the mirror ratios add most of the rest, because a PTAT trim leaves a constant error E as E (1 - T/T_trim).
      - Minor
      - Not mended. The model shows that the cell sits at the resistor balance with the least drift, so the row needs a smaller offset, better mirrors or a curvature correction. The stretch row is printed and listed in signoff/pending (doc/model.rst).
      - model bench at every corner (model.drift_mv)
-   * - DR30
+   * - DR31
      - The kit's nfet_g5v0d10v5 reports too little or negative channel noise when it sits fully on with no drain current, so a .noise run of the bandgap through its trim tree, or of the comparator through its input switch, reads low.
      - Minor
      - The noise estimate finds every such switch at the operating point and replaces its term by 4kT gds |Z|^2 from an ac run, and it fails on a nan, negative or missing density (doc/benches.rst).
      - model bench at every corner (model.noise_io_mv, model.noise_core_mv, model.resistor_ratio)
-   * - DR31
+   * - DR32
      - Two neighbouring taps wired to each other's switch in the tap tree pass the trimmed-trip rows, because the trim simply picks the other code. Only the code steps and a model of the intended taps show it.
      - Minor
      - The planted fault tests/faults/trim_tap_swap.patch swaps t7 and t8 in bandgap_trim. It moves model.error_mv from 0.08 to 21.8 mV at tt, and the row model_agreement catches it.
