@@ -60,7 +60,7 @@ The model bench writes each block run into its own run folder and collects the r
      - pnp_pairs, core_copies, amp_copies, loop_copies, comparator_io_copies, comparator_core_copies, divider_copies: copies of each block in one deck, each with its own draw of the kit's mismatch models
      - 27 C, 60 copies (30 bandgaps for the offset in the loop, 30 comparators)
 
-The values between the three temperatures of the amplifier, comparator and lag runs follow the parabola through them. The core range takes the lag of the VDDIO-range chain, because the same comparator and deglitch filter set it and both rails ramp at 1 mV/us. The model draws each mismatch source from a normal distribution with the sigma of its copies. The amplifier offset is the one measured in the loop (tsel less ea in whole bandgaps), because that is the offset that acts. A string error scales every tap together, so the model does not hold the step-to-step mismatch of the taps (the trim_step_mismatch row holds that on the transistors).
+The values between the three temperatures of the amplifier, comparator and lag runs follow the parabola through them. The core range takes the lag of the VDDIO-range chain. This is an approximation, which holds because the deglitch filter, the same on both ranges, sets most of the lag and both rails ramp at 1 mV/us. The model draws each mismatch source from a normal distribution with the sigma of its copies. The amplifier offset is the one measured in the loop (tsel less ea in whole bandgaps), because that is the offset that acts. A string error scales every tap together, so the model does not hold the step-to-step mismatch of the taps (the trim_step_mismatch row holds that on the transistors).
 
 The area ratio of Q2 to Q1, the saturation-current spread and the curvature of V_BE are in the pnp tables and in the delta-VBE sigma of the pairs. The resistor tolerance and the resistor temperature drift are in the resistor values at the corner's resistor corner and temperature.
 
