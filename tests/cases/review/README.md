@@ -29,7 +29,7 @@ The results below are those of the cells on which the cases were written. The ce
 | strap_change.sp | Trim code 1000, 0111, 1111, 0000, 1000 and range toggles, 1 ns edges | No stall and no assert. VREF settles within 7.5 us of a code change (tt, slow_cold, fast_hot) |
 | fast_fall_detector.sp | Core range, 3.6 to 2.4 V and back in 10 ns, five times | No detector rises above 23 mV, rst_n stays above 93 % of VDDIO |
 | dip_detector_level.sp | Core range, VDDIO from top down to 1.0 V at 10 mV/us | The dip detector fires at 1.81 V (tt), 2.10 V (slow_cold), 1.34 V (fast_hot) and 2.13 V (ss, low R and C, -40 C, 2.4 V). Seeds 1 to 13 at slow_cold (MC_MM_SWITCH=1) give 2.10 to 2.12 V. supply_good's own comparator drops good at 2.07 to 2.36 V over nine of those seeds (2.19 V mean, 83 mV sigma), and above 2.35 V with seed 6 |
-| dip_runt.sp | Dips to bottom of 40 to 90 ns with 10 ns edges | Near the shortest dip that is caught, good falls only briefly and the release timer's done returns before its comparator has seen the emptied ramp. At 1.3 V: slow_cold gives a 10 ns reset pulse and then release with VREF 9.7 % low for 2.48 us (VDDIO range, 80 ns), a 13 ns pulse and 2.11 us off (core range, 50 ns), and an 82 ns released runt with VREF 5.4 % low (VDDIO range, 90 ns). At tt, 60 ns gives a 67 ns released runt with VREF 6.0 % low. No dip up to 90 ns is caught at fast_hot |
+| dip_runt.sp | Dips to bottom of 40 to 90 ns with 10 ns edges | Near the shortest dip that is caught, good falls only briefly and the release timer's done returns before its comparator has seen the emptied ramp. At 1.3 V: slow_cold gives a 10 ns reset pulse and then release with VREF 9.7 % low for 2.48 us (VDDIO range, 80 ns), a 13 ns pulse and 2.11 us off (core range, 50 ns), and an 82 ns released runt with VREF 5.4 % low (VDDIO range, 90 ns). At tt, 60 ns gives a 72 ns released runt with VREF 6.0 % low. No dip up to 90 ns is caught at fast_hot |
 | dip_burst.sp | Ten dips to bottom of hold (40 ns) every 0.5 us | None is caught at tt, slow_cold or fast_hot. rst_n stays released while VREF swings from 19 % low to 4 % high, more than 1 % off for 8.6 to 9.8 us in all |
 | ripple_low_supply.sp | Core range, vccd 1.70 V, 200 mV 20 MHz square ripple around mean from 10 ohm | No reset and no dip-detector activity at slow_cold around 2.5 V (starved at most 11 mV) and at fast_hot around 3.3 V |
 | core_steps_probe.sp | fast_fall_detector.sp with the release path probed | Passes at slow_cold and at ss with low R and C, -40 C, 2.4 V, and with seeds 1 to 5 at slow_cold. Seed 6 at slow_cold resets the core range 12.5 us into every 2.4 V hold and keeps it reset for 158 of the 205 us, because supply_good's comparator reads bad at 2.4 V. The dip detector stays quiet (starved at most 6 mV), and the cells before the dip detector give the same reset |
