@@ -46,11 +46,14 @@ xr2b4 r2b3 vss vss sky130_fd_pr__res_high_po_0p35 l=1033
 xptail tail pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * compare node2 with node1, wells on the tail
-* W 8 L 4 and the W 2 L 8 load keep the offset low at these 0.4 to 0.8 V inputs.
-xpin1 decide node1 tail tail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xpin2 mirror node2 tail tail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xnmir1 mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xnmir2 decide mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* node2 less node1 moves only about 0.06 mV a millivolt of VDDIO near the threshold, so
+* every millivolt of offset moves the threshold by about 16 mV. W 16 L 8 and the W 4 L 16
+* load (128 and 64 um2) hold the threshold's sigma near 29 mV at ss, -40 C, where W 8 L 4
+* and W 2 L 8 gave 57 mV and let the rising threshold pass 2.4 V.
+xpin1 decide node1 tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xpin2 mirror node2 tail tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xnmir1 mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xnmir2 decide mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * hold decide low while the supply ramps
 * The drain junction of xpin1 couples decide up with the tail, and at low supply
@@ -100,33 +103,6 @@ xnbuf2 good good_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.2
 
 * detect VDDIO below about 2 V
 xundervoltage vddio vss collapse under undervoltage_detect
-
-* flag a short VDDIO dip, starved high
-* A dip of 0.1 to 1 us that stays above the collapse detector ends before the
-* under-voltage detector fires, yet it upsets the bandgap for several us. fast sits a
-* PMOS threshold below VDDIO like sense, and 50 fF to VDDIO makes it follow a fast fall
-* at once, so the NMOS lets go of starved while VDDIO is low. Dips to 1.6 V at tt and to
-* 2.0 V at ss, -40 C are caught, a dip to 2.0 V at tt is not. A resistor under fast would pull it back up from the charge on its
-* own length, so fast is pulled down by a mirror copy of about 0.14 uA instead. The
-* flag draws about 0.6 uA in all.
-xfcopy nbias pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xfnbias nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xfsink fast nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xfdiode fast fast vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xfcu fast vddio sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* W 2 keeps the load on starved small
-xfn starved fast vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* W 1 L 20 copy, about 0.28 uA, lifts starved within a few tens of ns
-xfp starved pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xfip starved_n starved vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xfin starved_n starved vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-
-* drop good on a short dip and empty good_raw
-* The first buffer stage is too slow to follow a 0.1 us dip, so good_n is pulled up
-* directly. good returns once good_raw has refilled, and the release timer, emptied
-* meanwhile, runs its whole delay again, which covers the bandgap's recovery.
-xpstarved good_n starved_n vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnstarved good_raw starved vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * pull decide and good_raw low while VDDIO is under
 * At a deep brown-out when cold the pair starves and decide would keep its last level
