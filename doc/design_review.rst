@@ -150,8 +150,8 @@ The plan was reviewed before design work, from the specification and the plan al
    * - DR28
      - The dips of DR27, run with supply_dips.sp at tt and slow_cold to 1.3, 1.6 and 2.0 V: rst_n stayed released with VREF more than 1 % off for up to 5.3 us (tt, 0.3 us to 1.3 V) and 4.1 us (slow_cold, 1 us to 1.6 V).
      - Minor
-     - supply_good holds a dip detector whose firing point is set by device thresholds, not by the reference: a node a PMOS threshold below VDDIO, tied to VDDIO by 50 fF so that it follows a fast fall and pulled down by a mirror copy, that drops good within 70 to 100 ns of the fall. The release timer empties and runs its whole delay again. Dips to 1.3 and 1.6 V at tt and slow_cold, and to 2.0 V at slow_cold, now release 18.6 to 28.0 us after VDDIO is back with VREF within 1 %, which also closes the 1 us dip of DR25. A dip to 2.0 V at tt is not caught and leaves VREF off for up to 2.39 us while released, because a firing point that high at tt lies near 2.4 V at ss, -40 C, and at fast_hot a 0.1 us dip to 1.3 V ends before good falls (2.54 us off). Supply current rises by 0.6 uA (doc/failures/release-short-dips-vref.md).
-     - tests/cases/review/supply_dips.sp at tt and slow_cold, by hand; function, brownout and interrupt at tt, slow_cold and fast_hot; glitch at tt, slow_cold and fast_hot; supply at tt; startup and loop at tt, slow_cold and fast_hot; powerup at tt, slow_cold, fast_hot and the crossing ff_highrc_hot_2v4; function at the four crossings
+     - A dip detector in supply_good (a node a PMOS threshold below VDDIO, tied to VDDIO by 50 fF and pulled down by a mirror copy, that drops good) restarted the release for most of these dips. It was taken out again after the review of the changed design (DR33, DR34), and the case stays open after three recorded attempts (doc/failures/release-short-dips-vref.md, signoff/pending).
+     - tests/cases/review/supply_dips.sp at tt and slow_cold, by hand
    * - DR29
      - The sigma table took the M2/M1 mirror ratio as a delta-VBE error alone (2.3 mV of VDDIO trip sigma), so its sum fell 4 mV short of the transistor samples, and the mirrors' weight in the spread and the drift was hidden.
      - Minor
@@ -172,3 +172,18 @@ The plan was reviewed before design work, from the specification and the plan al
      - Minor
      - The planted fault tests/faults/trim_tap_swap.patch swaps t7 and t8 in bandgap_trim. It moves model.error_mv from 0.08 to 21.8 mV at tt, and the row model_agreement catches it.
      - [[fault]] of signoff/maktrip.toml on model_agreement
+   * - DR33
+     - With the dip detector of DR28, its firing level falls to 1.34 V at fast_hot (1.81 V at tt, 2.10 V at slow_cold), so a 0.3 us dip to 1.4 V at fast_hot asserts nothing and leaves rst_n released with VREF 17.5 % low, more than 1 % off for 6.30 us (tests/cases/review/dip_detector_level.sp, supply_dips.sp).
+     - Minor
+     - The dip detector was taken out (doc/failures/release-short-dips-vref.md).
+     - tests/cases/review/dip_detector_level.sp and supply_dips.sp, by hand, on the cells with the detector
+   * - DR34
+     - With the dip detector of DR28, a dip that is only just caught drops good so briefly that the release timer's done returns before its comparator has seen the emptied ramp: a 10 ns reset pulse and then release with VREF 9.7 % low (slow_cold, 80 ns to 1.3 V), or a 72 ns released runt with VREF 6.0 % low (tt, 60 ns to 1.3 V) (tests/cases/review/dip_runt.sp). The detector creates runts where the macro before it left rst_n alone.
+     - Serious
+     - The dip detector was taken out, which removes the runts (doc/failures/release-short-dips-vref.md). A detector for short dips would need a minimum width on the drop of good, and its own review.
+     - tests/cases/review/dip_runt.sp, by hand, on the cells with the detector
+   * - DR35
+     - Under mismatch at slow_cold, supply_good's comparator reads bad at a VDDIO of 2.4 V, so the core range holds reset in 2 of 30 samples of trip_core (samples 9 and 15) and in tests/cases/review/core_steps_probe.sp with seed 6. Its falling threshold at ss, -40 C had a sigma of 57 mV about 2.24 V, because near the threshold every millivolt of comparator offset moves it by about 16 mV. It was there before the shared detectors and the dip detector.
+     - Serious
+     - The comparator pair is now W 16 L 8 with a W 4 L 16 load, which halves the sigma to 29 mV (doc/failures/supply_good-threshold-mismatch.md). All 30 samples of trip_core at slow_cold now release, and spread_core there reads 1.5533 to 1.6376 V.
+     - trip_core with 30 samples at slow_cold (signoff sim, outside CI); function, brownout, powerup and interrupt at tt, slow_cold and fast_hot; function and powerup at the four crossings

@@ -39,7 +39,7 @@ Each cell is a hand-written SPICE subcircuit in cells/, with the reason for each
 | divider_io, divider_core | res_high_po strings with a hysteresis switch |
 | comparator | Input mux and PMOS-input comparator |
 | deglitch | RC filter and Schmitt trigger on the assert path, emptied on a VDDIO collapse |
-| supply_good | Holds reset until the bandgap loop has headroom and the core current is live, cleared on a VDDIO collapse and on a short VDDIO dip |
+| supply_good | Holds reset until the bandgap loop has headroom and the core current is live, cleared on a VDDIO collapse |
 | release_timer | Bandgap current into a MIM capacitor, started once supply_good holds and emptied on a VDDIO collapse |
 | reset_logic | Gates, output buffer, the pull-up that holds rst_n low from 1.2 V, and the hold that keeps rst_n asserted through a VDDIO collapse and for a few hundred ns after it |
 | collapse_detect | Fires below a VDDIO of 1.1 to 1.6 V and draws no current at rest: a node (peak) that keeps the last VDDIO through a long PMOS, and an inverter run from peak with VDDIO as its input |

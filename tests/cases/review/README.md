@@ -15,7 +15,7 @@ events.py prints, for each event, the lowest rst_n, the VREF swing after it, the
 
 ## Cases
 
-The results below are those of the cells on which the cases were written. The cells were then changed, and doc/design_review.rst (DR24 to DR28) gives what each case shows now.
+The results below are those of the cells on which the cases were written. The cells were then changed, and doc/design_review.rst (DR24 to DR35) gives what each case shows now. The cases dip_detector_level.sp, dip_runt.sp and dip_burst.sp, and the dip-detector results of supply_dips.sp, were run on cells with a dip detector in supply_good (DR28), which was taken out again after those runs (DR33, DR34). On the current cells, supply_dips.sp gives the results of its first two sentences.
 
 | Deck | Event | Result (schematic) |
 |---|---|---|
