@@ -155,7 +155,7 @@ The plan was reviewed before design work, from the specification and the plan al
    * - DR29
      - The sigma table took the M2/M1 mirror ratio as a delta-VBE error alone (2.3 mV of VDDIO trip sigma), so its sum fell 4 mV short of the transistor samples, and the mirrors' weight in the spread and the drift was hidden.
      - Minor
-     - The error model solves the cell and gives M2/M1 15.6 mV, next to the amplifier offset's 16.3 mV, with a total that agrees with the samples (doc/failures/sigma-mirror-ratio-weight.md, doc/model.rst).
+     - The error model solves the cell and gives M2/M1 15.6 mV, next to the amplifier offset's 16.3 mV, with a total within the scatter of the 30-sample runs (doc/failures/sigma-mirror-ratio-weight.md, doc/model.rst).
      - model bench at every corner (model.untrimmed_sigma_mv); make records
    * - DR30
      - The trimmed VDDIO trip drifts by 31.6 mV (3 sigma, model at tt) against the stretch row's 25 mV. 12.9 mV of it is the curvature of V_BE at the trimmed code, and the amplifier offset and the mirror ratios add most of the rest, because a PTAT trim leaves a constant error E as E (1 - T/T_trim).

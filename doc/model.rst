@@ -67,7 +67,7 @@ The area ratio of Q2 to Q1, the saturation-current spread and the curvature of V
 Results at tt
 -------------
 
-The figures in this section come from the model bench (``signoff sim signoff/maktrip.toml model --corner tt``) on the cells of commit e6c6bfc with the extracted bandgap core, and from ``make records`` on its parameters. The model bench prints them at each corner of every ``signoff run``, and the datasheet's table gives the figures of the last whole run.
+The figures in this section come from the model bench in the make check of commit 779d378 (.ci/run on a clean clone), with the extracted bandgap core, and from ``make records`` on its parameters at tt. The model bench prints them at each corner of every ``signoff run``, and the datasheet's table gives the figures of the last whole run.
 
 .. list-table::
    :header-rows: 1
@@ -83,11 +83,11 @@ The figures in this section come from the model bench (``signoff sim signoff/mak
      - 2.6874 V
      - 0.08 mV
      - -0.17 mV
-     - 31.8 mV
+     - 31.6 mV
    * - slow_cold
      - 0111, 0111
-     - 2.6895 V
-     - 0.04 mV
+     - 2.6894 V
+     - 0.06 mV
      - -0.20 mV
      - 31.2 mV
    * - fast_hot
@@ -97,12 +97,12 @@ The figures in this section come from the model bench (``signoff sim signoff/mak
      - -0.48 mV
      - 32.1 mV
 
-The model also follows the transistors over temperature. At tt with code 0111, it gives 2.6746 V at -40 C and 2.6843 V at 125 C, where the trim bench of the last whole run (make check of 75ed1bd) gave 2.6747 V and 2.6859 V.
+The model also follows the transistors over temperature. At tt with code 0111, it gives 2.6746 V at -40 C and 2.6843 V at 125 C, where the trim bench of the same run gave 2.6747 V and 2.6859 V.
 
 Untrimmed spread
 ----------------
 
-Over 10,000 draws the model gives an untrimmed VDDIO trip of 2.7091 V with a sigma of 24.9 mV at code 1000, where the 30 transistor samples of trip_io gave 25.2 mV (doc/sigma.rst). The core range gives 14.8 mV against 14.9 mV. The sigma of each source alone is:
+Over 10,000 draws the model gives an untrimmed VDDIO trip of 2.7091 V with a sigma of 24.9 mV at code 1000 and 27 C. The 30 transistor samples of trip_io gave a mean of 2.7090 V with a sigma of 21.3 mV in the same run, and 25.2 mV on earlier cells (doc/sigma.rst). A 30-sample sigma scatters by about 13 %, so the two agree within about one sigma of that scatter. The core range gives 14.8 mV against 13.0 mV and 14.9 mV. At the corners' own temperatures the model gives 24.6 mV (slow_cold, -40 C) and 25.1 mV (fast_hot, 125 C), where 30 samples gave 23.0 and 20.4 mV (doc/sigma.rst). The sigma of each source alone is:
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +132,7 @@ Over 10,000 draws the model gives an untrimmed VDDIO trip of 2.7091 V with a sig
      - 1.1, 0.9, 0.5 and 0.2 mV
      - 0.6, 0.5, 0.3 and 0.1 mV
 
-The M2/M1 ratio weighs far more than doc/sigma.rst estimated. A ratio error e in the eb branch does not only move delta-VBE by V_T e. It also moves the split of the ea branch between Q1 and R2a, so I_Q1/I_Q2 moves by about e (1 + V_BE1/(R2a I_Q1)), close to 2e, and the loop then moves the PTAT current by about 0.9 e and Q1's current by about 2.8 e. The model's total of 24.9 mV agrees with the transistor samples, while the sum of doc/sigma.rst fell 4 mV short.
+The M2/M1 ratio weighs far more than doc/sigma.rst estimated. A ratio error e in the eb branch does not only move delta-VBE by V_T e. It also moves the split of the ea branch between Q1 and R2a, so I_Q1/I_Q2 moves by about e (1 + V_BE1/(R2a I_Q1)), close to 2e, and the loop then moves the PTAT current by about 0.9 e and Q1's current by about 2.8 e. The model's total of 24.9 mV lies within the scatter of the transistor samples, while the sum of doc/sigma.rst fell 4 mV short of the 25.2 mV that those samples gave on the earlier cells.
 
 Trimmed drift
 -------------

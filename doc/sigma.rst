@@ -162,3 +162,41 @@ Each run is ``signoff sim signoff/maktrip.toml BENCH --samples 30 --corner C --o
      - 22.2 mV
 
 Every run keeps the target margin. The smallest is 15.9 mV on the core range at slow_cold, against 9 mV.
+
+The same runs were made again on the cells of the error model's work, with the bandgap core extracted from its layout. trip_io at slow_cold and fast_hot, and trip_core at fast_hot, ran on the cells of commit b0ce7b0, whose supply_good held a dip detector that was later taken out. That detector is not on the assert path, so the falling trip is the same. trip_core at slow_cold ran on the final supply_good (commit b86dc58), because on the earlier one 2 of its 30 samples never released (doc/failures/supply_good-threshold-mismatch.md).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Sigma
+     - Mean less 3 sigma
+     - Mean plus 3 sigma
+     - Margin to the lower limit
+     - Margin to the upper limit
+   * - trip_io, slow_cold
+     - 23.0 mV
+     - 2.6243 V
+     - 2.7626 V
+     - 44.3 mV
+     - 57.4 mV
+   * - trip_io, fast_hot
+     - 20.4 mV
+     - 2.6526 V
+     - 2.7749 V
+     - 72.6 mV
+     - 45.1 mV
+   * - trip_core, slow_cold
+     - 14.1 mV
+     - 1.5533 V
+     - 1.6376 V
+     - 24.3 mV
+     - 33.4 mV
+   * - trip_core, fast_hot
+     - 12.4 mV
+     - 1.5716 V
+     - 1.6460 V
+     - 42.6 mV
+     - 25.0 mV
+
+Every run keeps the target margin of 15 mV (VDDIO range) and 9 mV (core range). The error model gives 24.6 mV at slow_cold and 25.1 mV at fast_hot for the VDDIO range at the corner's temperature (doc/model.rst).

@@ -128,8 +128,8 @@ def join_rows(report, table, path):
     items = report["checks"]["spec"]["items"]
     lines = list(table)
     if len(lines) != len(items):
-        # a stretch row that is not measured is in the table but has no item
-        lines = [line for line in lines if line["Status"] != "not measured (stretch)"]
+        # a stretch row is in the table but has no item
+        lines = [line for line in lines if not line["Status"].endswith("(stretch)")]
     if len(lines) != len(items):
         raise DatasheetError(f"{path}: {len(table)} rows against {len(items)} spec items of report.json")
     rows = []
@@ -726,8 +726,12 @@ def write_characteristics(path, run_name, source, rows, stretch, values, records
     header = ["Figure", "Unit", "Min", "Typ", "Max", "Limit", "Note", "Source"]
     measured = table_rows(rows, values, source)
     for line in stretch:
-        measured.append([f"{line['Row']}, stretch row", line["Unit"], "", "", "", line["Limit"], "",
-                         "not measured in this run"])
+        if line["Status"].startswith("not measured"):
+            measured.append([f"{line['Row']}, stretch row", line["Unit"], "", "", "", line["Limit"], "",
+                             "not measured in this run"])
+        else:
+            measured.append([f"{line['Row']}, stretch row", line["Unit"], line["Least"], "", line["Greatest"],
+                             line["Limit"], line["Status"], "model"])
     model = model_rows(records, {row["name"]: row for row in rows})
     breakdown = []
     for rail, label in (("io", "VDDIO trip"), ("core", "core trip")):

@@ -163,3 +163,15 @@ def edited_records(tmp_path, edit):
 def test_garbled_records_fail(tmp_path, edit, message):
     with pytest.raises(datasheet.DatasheetError, match=message):
         datasheet.read_records(edited_records(tmp_path, edit))
+
+
+def test_stretch_rows_are_kept_apart_measured_or_not():
+    def line(row, status):
+        return {"Row": row, "Limit": "at most 25", "Worst": "32", "Unit": "mV", "Where": "tt", "Least": "31",
+                "Greatest": "32", "Status": status}
+    table = [line("Agreement", "met on the schematic"), line("Drift", "missed on the schematic (stretch)"),
+             line("Other", "not measured (stretch)")]
+    report = {"checks": {"spec": {"items": [{"name": "agreement", "text": "0.08 mV (at most 25) at tt"}]}}}
+    rows, stretch = datasheet.join_rows(report, table, "table.md")
+    assert [row["name"] for row in rows] == ["agreement"]
+    assert [entry["Row"] for entry in stretch] == ["Drift", "Other"]

@@ -47,44 +47,47 @@ Each cell is a hand-written SPICE subcircuit in cells/, with the reason for each
 
 ## Results
 
-Every figure below comes from the whole `make check` of commit 75ed1bd, run by .ci/run on a clean clone with an empty HOME (2041 s on 8 cores, `signoff run` on both configurations in signoff/). The bandgap core is simulated from its extracted layout (parasitic capacitance), and every other cell from its schematic, with the kit's models and junction areas and an estimated wire load on tsel. The figure given is the worst over the three corners of the locked limits (tt 3.3 V 27 C, slow_cold ss 2.4 V -40 C with high R and C, fast_hot ff 3.6 V 125 C with low R and C), with the corner and the range of the values. Mismatch rows run at tt with 30 samples. The model is not built yet. doc/benches.rst defines every figure.
+Every figure below comes from the whole `make check` of commit 779d378, run by .ci/run on a clean clone with an empty HOME (2062 s on 8 cores, `signoff run` on both configurations in signoff/). The bandgap core is simulated from its extracted layout (parasitic capacitance), and every other cell from its schematic, with the kit's models and junction areas and an estimated wire load on tsel. The figure given is the worst over the three corners of the locked limits (tt 3.3 V 27 C, slow_cold ss 2.4 V -40 C with high R and C, fast_hot ff 3.6 V 125 C with low R and C), with the corner and the range of the values. Mismatch rows run at tt with 30 samples. The two model rows come from the Python error model (model/), built by the model bench from block runs at each corner. doc/benches.rst defines every figure, and doc/datasheet.rst gives them as a datasheet, with the plots and the table that `make datasheet` writes from the same run.
 
-| Row | Limit | Worst (corner) | Range | Bench |
+| Row | Limit | Worst (corner) | Range | Source, bench |
 |---|---|---|---|---|
-| function_typical, function (errors) | 0 | 0 | 0 at every corner | function |
-| trip_io_trimmed (V) | 2.65 to 2.75 | 2.6747 (tt, -40 C) | 2.6747 to 2.7132 | trim |
-| trip_core_trimmed (V) | 1.565 to 1.635 | 1.5852 (tt, -40 C) | 1.5852 to 1.6083 | trim |
-| trim_span (mV) | at least 320 | 323.9 (fast_hot) | 323.9 to 327.0 | trim |
-| trim_step (mV) | at most 22 | 21.90 (slow_cold) | 21.62 to 21.90 | trim |
-| spread_io, mean ±3 sigma (V) | 2.58 to 2.82 | 2.773 (tt) | 2.645 to 2.773 | trip_io |
-| spread_core, mean ±3 sigma (V) | 1.529 to 1.671 | 1.6444 (tt) | 1.5668 to 1.6444 | trip_core |
-| hysteresis_io (mV) | 25 to 60 | 43.0 (slow_cold) | 42.5 to 43.0 | trip_io |
-| hysteresis_core (mV) | 25 to 60 | 41.6 (fast_hot) | 41.6 to 42.4 | trip_core |
-| ripple_immunity (ns) | 0 | 0 | 0 at every corner | glitch |
-| assert_delay (us) | at most 5 | 1.45 (slow_cold) | 1.20 to 1.45 | brownout |
-| assert_hold (V) | at most 0.48 | 0.000009 (slow_cold) | | brownout |
-| powerup_hold (V) | at most 0.24 | 0.000006 (slow_cold) | | powerup |
-| powerup_qualified (us) | at least 0 | 11.5 (fast_hot) | 11.5 to 18.4 | powerup |
-| powerup_release (us) | at most 50 | 33.8 (slow_cold) | 25.2 to 33.8 | powerup |
-| supply_current (uA) | at most 20 | 14.0 (tt) | | supply |
-| loop_stability (degrees) | at least 45 | 78.9 (slow_cold) | 78.9 to 85.9 | loop |
-| bandgap_startup (us) | at most 40 | 24.9 (slow_cold) | 13.8 to 24.9 | startup |
-| model_agreement (mV), trimmed_drift (mV, stretch) | at most 5, at most 25 | not built | | model |
+| function_typical, function (errors) | 0 | 0 | 0 at every corner | transistors, function |
+| trip_io_trimmed (V) | 2.65 to 2.75 | 2.6747 (tt, -40 C) | 2.6747 to 2.7132 | transistors, trim |
+| trip_core_trimmed (V) | 1.565 to 1.635 | 1.5851 (tt, -40 C) | 1.5851 to 1.6083 | transistors, trim |
+| trim_span (mV) | at least 320 | 323.9 (fast_hot) | 323.9 to 327.0 | transistors, trim |
+| trim_step (mV) | at most 22 | 21.86 (slow_cold) | 21.62 to 21.86 | transistors, trim |
+| spread_io, mean ±3 sigma (V) | 2.58 to 2.82 | 2.773 (tt) | 2.645 to 2.773 | transistors, trip_io |
+| spread_core, mean ±3 sigma (V) | 1.529 to 1.671 | 1.6444 (tt) | 1.5667 to 1.6444 | transistors, trip_core |
+| hysteresis_io (mV) | 25 to 60 | 43.4 (slow_cold) | 42.3 to 43.4 | transistors, trip_io |
+| hysteresis_core (mV) | 25 to 60 | 41.5 (fast_hot) | 41.5 to 42.3 | transistors, trip_core |
+| ripple_immunity (ns) | 0 | 0 | 0 at every corner | transistors, glitch |
+| assert_delay (us) | at most 5 | 1.45 (slow_cold) | 1.19 to 1.45 | transistors, brownout |
+| assert_hold (V) | at most 0.48 | 0.0000012 (slow_cold) | | transistors, brownout |
+| powerup_hold (V) | at most 0.24 | 0.0000058 (slow_cold) | | transistors, powerup |
+| powerup_qualified (us) | at least 0 | 9.7 (tt) | 9.7 to 15.8 | transistors, powerup |
+| powerup_release (us) | at most 50 | 31.1 (slow_cold) | 25.2 to 31.1 | transistors, powerup |
+| supply_current (uA) | at most 20 | 13.97 (tt) | | transistors, supply |
+| loop_stability (degrees) | at least 45 | 78.9 (slow_cold) | 78.9 to 85.9 | transistors, loop |
+| bandgap_startup (us) | at most 40 | 25.1 (slow_cold) | 13.8 to 25.1 | transistors, startup |
+| model_agreement (mV) | at most 5 | 0.083 (tt) | 0.06 to 0.20 at the other corners | model against transistors, model |
+| trimmed_drift (mV, stretch, not met) | at most 25 | 32.1 (fast_hot) | 31.2 to 32.1 | model, model |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Worst (corner) | Range | Bench |
 |---|---|---|---|---|
-| startup_cold_mismatch, 30 samples at -40 and 125 C (us) | at most 40 | 20.7 (tt, 125 C) | 16.1 to 20.7 | startup |
-| powerup_release_margin (us) | at most 40 | 33.8 (slow_cold) | 25.2 to 33.8 | powerup |
+| startup_cold_mismatch, 30 samples at -40 and 125 C (us) | at most 40 | 20.9 (tt, 125 C) | 16.1 to 20.9 | startup |
+| powerup_release_margin (us) | at most 40 | 31.1 (slow_cold) | 25.2 to 31.1 | powerup |
 | interrupt_clear (ns) | 0 | 0 | 0 at every corner | interrupt |
 | ripple_shift (mV) | -10 to 10 | -3.74 (slow_cold) | -3.74 to -3.22 | glitch |
 | trim_step_mismatch, 30 samples (mV) | at most 22 | 22.23, missed (sample 19) | 21.25 to 22.23, 2 of 30 over | codes |
 | trim_span_mismatch, 30 samples (mV) | at least 320 | 317.7, missed (sample 11) | 317.7 to 332.6, 1 of 30 under | codes |
 
-The drawn bandgap core is 418.6 by 120.1 um (50,256 um2). In the same run, signoff/bandgap_core.toml gave SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match, the row core_port_shift (extracted less schematic port voltage) from -0.017 to -0.014 mV against ±0.3 mV, and the planted layout fault caught by LVS and by the row. doc/layout.rst describes the cell, and doc/bandgap_core_layout.png is its plot.
+The planted faults of both configurations were caught: the deglitch capacitor typo by assert_delay (7.89 us at slow_cold), the swapped taps t7 and t8 of the trim tree by model_agreement (21.8 mV at tt), and the layout fault of the bandgap core by LVS and by its row. The drawn bandgap core is 418.6 by 120.1 um (50,256 um2). In the same run, signoff/bandgap_core.toml gave SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match and the row core_port_shift met. doc/layout.rst describes the cell, and doc/bandgap_core_layout.png is its plot.
 
-The spread rows sample mismatch at tt only in `make check`. At slow_cold and fast_hot, 30-sample `signoff sim` runs on the schematic, made on the cells of the bandgap repairs before the later changes to the release path and the start-up, left at least 27.3 mV on the VDDIO range and 15.9 mV on the core range to each limit (doc/sigma.rst). The corner crossings of doc/crossings.rst are run outside CI, and every row that they read is met there.
+The model bench also prints the trip noise, an estimate from .noise: 0.50 mV rms on VDDIO and 0.29 mV rms on vccd at tt (0.49 to 0.59 and 0.29 to 0.35 mV over the corners). doc/model.rst gives the model's equations, its block runs, its sigma breakdown and why the trimmed drift is not met.
+
+The spread rows sample mismatch at tt only in `make check`. At slow_cold and fast_hot, 30-sample `signoff sim` runs on the schematic left at least 44.3 mV on the VDDIO range and 24.3 mV on the core range to each limit (doc/sigma.rst). The corner crossings of doc/crossings.rst are run outside CI, and every row that they read is met there.
 
 ### Thin margins
 
@@ -92,13 +95,13 @@ These rows pass by less than a tenth of their window (or of their one-sided limi
 
 | Row | Figure | Margin | Run |
 |---|---|---|---|
-| trim_step | 21.90 mV at slow_cold against at most 22 mV | 0.10 mV | make check of 75ed1bd, schematic with extracted core |
+| trim_step | 21.86 mV at slow_cold against at most 22 mV | 0.14 mV | make check of 779d378, schematic with extracted core |
 | trim_span | 323.9 mV at fast_hot against at least 320 mV | 3.9 mV | the same run |
-| powerup_release_margin (own row) | 37.6 us at the crossing ff_highrc_hot_2v4 against at most 40 us | 2.4 us | make crossings of 75ed1bd (doc/crossings.rst) |
+| powerup_release_margin (own row) | 37.6 us at the crossing ff_highrc_hot_2v4 against at most 40 us | 2.4 us | `signoff sim crossings/maktrip_crossings.toml powerup` on the cells of commit b86dc58 (doc/failures/supply_good-threshold-mismatch.md) |
 
-The two trim rows are tight by construction. A span of at least 320 mV in 15 steps of at most 22 mV leaves every step a window of 21.33 to 22.0 mV, and under mismatch both rows are missed (trim_step_mismatch, trim_span_mismatch in signoff/pending). Two figures sit just above a tenth: spread_core at slow_cold keeps 15.9 mV of its 142 mV window (schematic, doc/sigma.rst, on earlier cells), and the 10 ns fall to 1.3 V in the function profile is asserted 4.1 us after the fall at slow_cold against the checker's 5 us (doc/failures/release-fast-fall-low-hold.md). The zero-limit rows (function, ripple_immunity, interrupt_clear) count failures, so their margin is the release and assert timing that doc/crossings.rst prints (7.3 us of interrupt margin at ss_lowrc_cold_3v6 is the least).
+The two trim rows are tight by construction. A span of at least 320 mV in 15 steps of at most 22 mV leaves every step a window of 21.33 to 22.0 mV, and under mismatch both rows are missed (trim_step_mismatch, trim_span_mismatch in signoff/pending). The zero-limit rows (function, ripple_immunity, interrupt_clear) count failures, so their margin is the release and assert timing that doc/crossings.rst prints.
 
-Rows that are not met, and parts that are not built yet, are listed in signoff/pending, which `make check` prints.
+Rows that are not met, and cases of the review that are not mended, are listed in signoff/pending, which `make check` prints.
 
 ## Use
 

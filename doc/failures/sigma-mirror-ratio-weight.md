@@ -2,7 +2,7 @@
 
 ## Case
 
-doc/sigma.rst gave the M2/M1 mirror ratio 2.3 mV of VDDIO trip sigma (1.2 % of the variance), and its sum of sources, 21.1 mV, fell short of the 25.2 mV of the 30 transistor samples of trip_io at tt. The error model, with the ratio's sigma from 60 copies (0.38 %), gives it 15.6 mV, and its total of 24.9 mV agrees with the samples.
+doc/sigma.rst gave the M2/M1 mirror ratio 2.3 mV of VDDIO trip sigma (1.2 % of the variance), and its sum of sources, 21.1 mV, fell short of the 25.2 mV of the 30 transistor samples of trip_io at tt. The error model, with the ratio's sigma from 60 copies (0.38 %), gives it 15.6 mV, and its total of 24.9 mV lies within the scatter of 30-sample runs (25.2 mV on those cells, 21.3 mV in the make check of 779d378).
 
 ## Cause
 
