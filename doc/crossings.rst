@@ -70,7 +70,7 @@ Results
 
 The table gives the figures of one ``make crossings`` run on the cells of commit 75ed1bd, from the schematic with the bandgap core simulated from its extracted layout (``make layout`` first), run folders build/crossings/spec/BENCH/CROSSING. Each figure is judged against the rows of signoff/maktrip.toml that read it, and every one of them is met.
 
-supply_good's comparator pair was enlarged after that run (doc/failures/supply_good-threshold-mismatch.md). On those cells (commit b86dc58), function and powerup were run again at the four crossings: function gave 0 errors at each, and powerup released 24.7 to 37.6 us after the ramp's end, the latest at ff_highrc_hot_2v4 (37.7 us before). The other benches of the table were not run again.
+supply_good's comparator pair was enlarged after that run (doc/failures/supply_good-threshold-mismatch.md). On those cells (commit b86dc58), function and powerup were run again at the four crossings: function gave 0 errors at each, and powerup released 24.7 to 37.6 us after the ramp's end, the latest at ff_highrc_hot_2v4 (37.59 us, against 37.61 us in the table below). The other benches of the table were not run again.
 
 .. list-table::
    :header-rows: 1
