@@ -32,25 +32,17 @@ def sigma(values):
 
 def first_estimate(parameters):
     """V_BE1 and the Q2 current of the cell at code 1000 with an ideal amplifier and mirror."""
-    stand_in = dict(parameters)
-    stand_in["amp"] = {"temperatures_c": list(modelruns.AMP_TEMPERATURES)}
-    for rail in ("io", "core"):
-        stand_in["amp"][rail] = {"offset_v": [0.0] * 3, "ratio_m2_m1": [1.0] * 3, "ratio_m3_m1": [1.0] * 3}
-    stand_in["comparator"] = {"temperatures_c": list(modelruns.AMP_TEMPERATURES),
-                              "io_offset_v": [0.0] * 3, "core_offset_v": [0.0] * 3}
-    stand_in["lag"] = {"temperatures_c": list(modelruns.AMP_TEMPERATURES), "io_v": [0.0] * 3}
-    stand_in["sigma"] = {key: [0.0] for key in ("offset_v", "ratio_m2_m1", "ratio_m3_m1", "delta_vbe_v", "r2a", "r2b",
-                                                 "r3", "r_tap", "comparator_io_v", "comparator_core_v", "divider_io",
-                                                 "divider_core")}
-    model = macro.Macro(stand_in)
+    pnp, core = parameters["pnp"], parameters["core"]
+    temps = parameters["temperatures_c"]
     v_ea, i_q2 = [], []
-    for index in range(len(model.temps)):
-        result = macro.cell.solve(model.q1[index], model.q2[index], model.r2a[index], model.r2b[index],
-                                  model.r3[index], model.r_above[macro.DEFAULT_CODE, index],
-                                  model.r_tap[macro.DEFAULT_CODE, index], 1.0, 1.0, 0.0)
+    for index in range(len(temps)):
+        q1 = macro.cell.Junction(pnp["currents_a"], pnp["vbe_one_v"][index])
+        q2 = macro.cell.Junction(pnp["currents_a"], pnp["vbe_eight_v"][index])
+        result = macro.cell.solve(q1, q2, core["r2a"][index], core["r2b"][index], core["r3"][index],
+                                  core["r_above"][macro.DEFAULT_CODE][index], core["r_tap"][macro.DEFAULT_CODE][index],
+                                  1.0, 1.0, 0.0)
         v_ea.append(float(result["v_ea"]))
         i_q2.append(float(result["i_q2"]))
-    temps = model.temps
     return (lambda temp: float(np.interp(temp, temps, v_ea))), float(np.interp(modelruns.SEARCH_TEMP, temps, i_q2))
 
 

@@ -15,6 +15,9 @@ import sys
 import numpy as np
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import measure  # noqa: E402
 RUN_DIR = "build/signoff/maktrip"
 RECORDS = "build/model/records.json"
 OUT_DIR = "doc/datasheet"
@@ -204,24 +207,13 @@ def default_run_name(report, root):
 
 
 def read_wrdata(path, columns):
-    """An ngspice wrdata file (wr_singlescale, wr_vecnames) as {column: array}."""
+    """An ngspice wrdata file (wr_singlescale, wr_vecnames) as {column: array}, read by the benches' reader."""
     require_file(path, "the bench's waveform")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise DatasheetError(f"{path}: fewer than two data rows")
-    header = [name.lower() for name in lines[0]]
-    data = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise DatasheetError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        data.append([parse_number(field, f"{path}:{number}") for field in fields])
-    data = np.array(data)
-    table = {"time": data[:, 0]}
-    for column in columns:
-        if column.lower() not in header:
-            raise DatasheetError(f"{path}: no column {column} (has {' '.join(header)})")
-        table[column] = data[:, header.index(column.lower())]
+    try:
+        table = measure.read_table(path, columns)
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
+    table["time"] = table.pop("scale")
     return table
 
 
