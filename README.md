@@ -87,7 +87,7 @@ The planted faults of both configurations were caught: the deglitch capacitor ty
 
 The model bench also prints the trip noise, an estimate from .noise: 0.50 mV rms on VDDIO and 0.29 mV rms on vccd at tt (0.49 to 0.59 and 0.29 to 0.35 mV over the corners). doc/model.rst gives the model's equations, its block runs, its sigma breakdown and why the trimmed drift is not met.
 
-The spread rows sample mismatch at tt only in `make check`. At slow_cold and fast_hot, 30-sample `signoff sim` runs on the schematic left at least 44.3 mV on the VDDIO range and 24.3 mV on the core range to each limit (doc/sigma.rst). The corner crossings of doc/crossings.rst are run outside CI, and every row that they read is met there.
+The spread rows sample mismatch at tt only in `make check`. At slow_cold and fast_hot, 30-sample `signoff sim` runs on the schematic with the extracted core (commits b0ce7b0 and b86dc58) left at least 44.3 mV on the VDDIO range and 24.3 mV on the core range to each limit (doc/sigma.rst). The corner crossings of doc/crossings.rst are run outside CI, and every row that they read is met there.
 
 ### Thin margins
 
@@ -99,7 +99,7 @@ These rows pass by less than a tenth of their window (or of their one-sided limi
 | trim_span | 323.9 mV at fast_hot against at least 320 mV | 3.9 mV | the same run |
 | powerup_release_margin (own row) | 37.6 us at the crossing ff_highrc_hot_2v4 against at most 40 us | 2.4 us | `signoff sim crossings/maktrip_crossings.toml powerup` on the cells of commit b86dc58 (doc/failures/supply_good-threshold-mismatch.md) |
 
-The two trim rows are tight by construction. A span of at least 320 mV in 15 steps of at most 22 mV leaves every step a window of 21.33 to 22.0 mV, and under mismatch both rows are missed (trim_step_mismatch, trim_span_mismatch in signoff/pending). The zero-limit rows (function, ripple_immunity, interrupt_clear) count failures, so their margin is the release and assert timing that doc/crossings.rst prints.
+The two trim rows are tight by construction. A span of at least 320 mV in 15 steps of at most 22 mV leaves every step a window of 21.33 to 22.0 mV, and under mismatch both rows are missed (trim_step_mismatch, trim_span_mismatch in signoff/pending). Just above a tenth: the 10 ns fall to 1.3 V in the function profile is asserted 4.1 us after the fall at slow_cold against the checker's 5 us (doc/failures/release-fast-fall-low-hold.md, on earlier cells), and supply_good's rising threshold under mismatch at ss, -40 C reaches 2.363 V at three sigma against the 2.4 V at which the core range must release (30 copies, schematic, doc/failures/supply_good-threshold-mismatch.md). The zero-limit rows (function, ripple_immunity, interrupt_clear) count failures, so their margin is the release and assert timing that doc/crossings.rst prints.
 
 Rows that are not met, and cases of the review that are not mended, are listed in signoff/pending, which `make check` prints.
 
