@@ -32,8 +32,7 @@ xldd ld2 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 as=0.87 ad=0.87 ps=6.5
 
 * second stage, 2.3 uA into the diode-connected xp2, which is the mirror master
 * 2.3 uA buys the xp2 transconductance that puts the pbias pole, loaded by every
-* mirror gate, above the loop's unity gain: 82, 80 and 86 degrees of margin at tt, slow_cold
-* and fast_hot in the loop bench. o1 sits 12 mV below d1 at tt.
+* mirror gate, above the loop's unity gain. o1 sits 12 mV below d1 at tt.
 xn2a aout o1 n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=20 as=5.22 ad=5.22 ps=36.58 pd=36.58
 xn2b n2 o1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=20 as=5.22 ad=5.22 ps=36.58 pd=36.58
 xp2 aout pbias vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=9.6 l=20 as=2.784 ad=2.784 ps=19.78 pd=19.78

@@ -49,7 +49,7 @@ Figures
    * - supply.idd_ua
      - One macro a range, each on its own VDDIO source at the corner's supply, powered up in 10 us. The larger of the two mean VDDIO currents from 70 to 100 us, after release. divider_core's current comes from vccd and is not counted.
    * - loop.phase_margin_deg
-     - The bandgap loop broken in the bench between the amplifier output and the mirror gates, with the real loads on both sides. The phase margin of the loop gain at its unity-gain frequency.
+     - The bandgap loop broken in the bench between the amplifier output and the mirror gates, with the real loads on both sides. The phase margin of the loop gain at its unity-gain frequency. This break also opens the diode connection of xp2, so the figure overstates the phase margin of the closed bandgap loop.
    * - startup.settle_us
      - Three macros: VDDIO ramps from 0 to the corner's supply in 1 us, in 1 ms, and dips to 0.5 V for 1 us. For each, the time from the end of the supply event to VREF's last exit from 1 % of its final value (at 1.2 ms), and the worst of the three.
    * - interrupt.runt_ns

@@ -90,7 +90,7 @@ The plan was reviewed before design work, from the specification and the plan al
    * - DR16
      - The bandgap alone, VDDIO steady at 3.3 V and then carrying 200 mV, 20 MHz ripple with 1 ns edges: VREF settled 2.1 to 4.1 % low over the corners, because the ripple coupled into ea, eb and vrefraw through the mirror drains and was rectified in the pnp junctions.
      - Serious
-     - MiM capacitors to vss of about 4 pF on ea, 0.25 pF on eb and 1 pF on vrefraw, placed in bandgap_amp, with ea kept slower than eb so the loop's negative path stays the faster one (doc/failures/bandgap-supply-ripple-shift.md). The capacitor on eb was later removed, because it let the start-up cycle at ss, low R and C, -40 C, 3.6 V (doc/failures/bandgap-startup-stall-lowrc.md). The shift is -3.45, -3.63 and -2.82 mV at the trip at tt, slow_cold and fast_hot on the schematic, with 80 to 86 degrees of loop margin.
+     - MiM capacitors to vss of about 4 pF on ea, 0.25 pF on eb and 1 pF on vrefraw, placed in bandgap_amp, with ea kept slower than eb so the loop's negative path stays the faster one (doc/failures/bandgap-supply-ripple-shift.md). The capacitor on eb was later removed, because it let the start-up cycle at ss, low R and C, -40 C, 3.6 V (doc/failures/bandgap-startup-stall-lowrc.md). The shift is -3.45, -3.63 and -2.82 mV at the trip at tt, slow_cold and fast_hot on the schematic, with 80 to 86 degrees of margin in the loop bench.
      - the own row ripple_shift (glitch bench, within 10 mV at every corner); loop
    * - DR17
      - The untrimmed spread rows were met with 1 to 13 mV to spare, with a trip sigma of 1.24 % against the 0.84 % of the budget.
@@ -187,3 +187,8 @@ The plan was reviewed before design work, from the specification and the plan al
      - Serious
      - The comparator pair is now W 16 L 8 with a W 4 L 16 load, which halves the sigma to 29 mV (doc/failures/supply_good-threshold-mismatch.md). All 30 samples of trip_core at slow_cold now release, and spread_core there reads 1.5533 to 1.6376 V.
      - trip_core with 30 samples at slow_cold (signoff sim, outside CI); function, brownout, powerup and interrupt at tt, slow_cold and fast_hot; function and powerup at the four crossings
+   * - DR36
+     - The loop bench's break between aout and pbias also opens xp2's diode connection, so its 78.9 to 85.9 degrees overstate the closed loop's margin.
+     - Minor
+     - Stated where the figure is given.
+     - Not covered; this bench cannot measure it.

@@ -108,7 +108,7 @@ The amplifier offset measured in the loop (tsel less ea in bandgap_scale.sp) is 
 
 The sum of squares is below the trip sigma of the 30-sample runs at tt (25.2 mV and 14.9 mV, in the next table). A 30-sample sigma scatters by about 13 %, and the sources above are taken one at a time.
 
-The two leading sources are the amplifier offset and the M3/M1 mirror ratio. A pair of 5600 um2 a side brought the offset in the loop to 0.30 mV, but the loop then cycled on a fast supply ramp (doc/failures/bandgap-amplifier-large-pair.md). A doubled mirror left 30 degrees of loop margin at slow_cold. The cell keeps one W 70 L 20 device a side and the first mirror.
+The two leading sources are the amplifier offset and the M3/M1 mirror ratio. A pair of 5600 um2 a side brought the offset in the loop to 0.30 mV, but the loop then cycled on a fast supply ramp (doc/failures/bandgap-amplifier-large-pair.md). A doubled mirror left 30 degrees of margin in the loop bench at slow_cold. The cell keeps one W 70 L 20 device a side and the first mirror.
 
 Spread runs
 -----------

@@ -703,6 +703,19 @@ def model_rows(records, rows):
     return lines
 
 
+# notes printed under the measured table, for the rows that it holds
+ROW_NOTES = {
+    "loop_stability": "loop_stability is read with the loop broken between aout and pbias. This break also opens "
+                      "the diode connection of xp2, so the figure overstates the phase margin of the closed "
+                      "bandgap loop (doc/benches.rst, Figures).",
+}
+
+
+def row_notes(rows):
+    names = {row["name"] for row in rows}
+    return [note for name, note in ROW_NOTES.items() if name in names]
+
+
 def list_table(lines, header, widths=None):
     text = [".. list-table::", "   :header-rows: 1"]
     if widths:
@@ -740,6 +753,9 @@ def write_characteristics(path, run_name, source, rows, stretch, values, records
                 "their mean.")
     text.append("")
     text.append(list_table(measured, header, [30, 6, 9, 9, 9, 12, 14, 11]))
+    for note in row_notes(rows):
+        text.append(note)
+        text.append("")
     text.append(f"The model's figures come from {records['run']}.")
     text.append("")
     text.append(list_table(model, header, [30, 6, 9, 9, 9, 12, 14, 11]))

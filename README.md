@@ -67,7 +67,7 @@ Every figure below comes from the whole `make check` of commit 779d378, run by .
 | powerup_qualified (us) | at least 0 | 9.7 (tt) | 9.7 to 15.8 | transistors, powerup |
 | powerup_release (us) | at most 50 | 31.1 (slow_cold) | 25.2 to 31.1 | transistors, powerup |
 | supply_current (uA) | at most 20 | 13.97 (tt) | | transistors, supply |
-| loop_stability (degrees) | at least 45 | 78.9 (slow_cold) | 78.9 to 85.9 | transistors, loop |
+| loop_stability (degrees; the bench's break also opens xp2's diode connection and overstates the closed loop's margin, doc/benches.rst) | at least 45 | 78.9 (slow_cold) | 78.9 to 85.9 | transistors, loop |
 | bandgap_startup (us) | at most 40 | 25.1 (slow_cold) | 13.8 to 25.1 | transistors, startup |
 | model_agreement (mV) | at most 5 | 0.083 (tt) | 0.06 to 0.20 at the other corners | model against transistors, model |
 | trimmed_drift (mV, stretch, not met) | at most 25 | 32.1 (fast_hot) | 31.2 to 32.1 | model, model |
