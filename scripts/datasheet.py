@@ -705,9 +705,8 @@ def model_rows(records, rows):
 
 # notes printed under the measured table, for the rows that it holds
 ROW_NOTES = {
-    "loop_stability": "loop_stability is read with the loop broken between aout and pbias. This break also opens "
-                      "the diode connection of xp2, so the figure overstates the phase margin of the closed "
-                      "bandgap loop (doc/benches.rst, Figures).",
+    "loop_stability": "loop_stability: the loop bench's break also opens xp2's diode connection and overstates "
+                      "the closed loop's margin (doc/benches.rst, Figures).",
 }
 
 

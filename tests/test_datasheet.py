@@ -180,6 +180,5 @@ def test_stretch_rows_are_kept_apart_measured_or_not():
 def test_loop_note_goes_under_the_table_only_with_its_row():
     notes = datasheet.row_notes([{"name": "supply_current"}, {"name": "loop_stability"}])
     assert len(notes) == 1
-    assert notes[0].startswith("loop_stability is read with the loop broken between aout and pbias")
-    assert "overstates the phase margin of the closed bandgap loop" in notes[0]
+    assert notes[0].startswith("loop_stability: the loop bench's break also opens xp2's diode connection")
     assert datasheet.row_notes([{"name": "supply_current"}]) == []

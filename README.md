@@ -101,7 +101,7 @@ These rows pass by less than a tenth of their window (or of their one-sided limi
 
 The two trim rows are tight by construction. A span of at least 320 mV in 15 steps of at most 22 mV leaves every step a window of 21.33 to 22.0 mV, and under mismatch both rows are missed (trim_step_mismatch, trim_span_mismatch in signoff/pending). Just above a tenth: the 10 ns fall to 1.3 V in the function profile is asserted 4.1 us after the fall at slow_cold against the checker's 5 us (doc/failures/release-fast-fall-low-hold.md, on earlier cells), and supply_good's rising threshold under mismatch at ss, -40 C reaches 2.363 V at three sigma against the 2.4 V at which the core range must release (30 copies, schematic, doc/failures/supply_good-threshold-mismatch.md). The zero-limit rows (function, ripple_immunity, interrupt_clear) count failures, so their margin is the release and assert timing that doc/crossings.rst prints.
 
-Rows that are not met, and cases of the review that are not mended, are listed in signoff/pending, which `make check` prints.
+Rows that are not met, and cases of the review that are not mended, are listed in signoff/pending, which `make check` prints. CI aims at 30 minutes and does not meet it yet: .ci/run on a clean clone of commit 8afe6a9 with an empty HOME printed a wall time of 3574 s on 8 cores, 3122 s of it in the spec check of signoff/maktrip.toml (ci_wall_time in signoff/pending).
 
 ## Use
 
